@@ -1,0 +1,67 @@
+.include hostrim_comp_sizes.spice
+.include hostrim_dac_unit.spice
+.param bias_w_dac=1 bias_w_ptat=0.5
+
+.subckt hostrim_bias VDD VSS VBP VBH IBN
+
+* BETA MULTIPLIER
+* Long devices and a K of 8 keep the core in weak to moderate inversion, so
+* the core current follows n*UT*ln(K)/R and the pair's gm/I tracks it.
+xmp1 nb pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; mirror, 2 um per 0.5 uA
+xmp2 pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; mirror diode
+xmn1 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; unit diode
+xmn2a pg nb rs VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; K = 8 as four 2 um devices
+xmn2b pg nb rs VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2c pg nb rs VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2d pg nb rs VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4 x 40 squares of high-resistance poly, about 150 kOhm for 0.5 uA
+xr1a rs r1 VSS sky130_fd_pr__res_high_po w=0.69 l=80
+xr1b r1 r2 VSS sky130_fd_pr__res_high_po w=0.69 l=80
+xr1c r2 r3 VSS sky130_fd_pr__res_high_po w=0.69 l=80
+xr1d r3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=80
+
+* START-UP
+* A weak long pull-up holds su high while nb is low, and msu pulls the PMOS
+* gate down. Once the core runs, mss holds su at ground and msu is off.
+xmspa su VSS sp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; weak pull-up, 40 um in all (the kit bins stop at 20)
+xmspb sp VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmss su nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; pulls su down even at ss, -40 C
+xmsu pg su VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* COMPARATOR BIAS
+* The output width is set by the sizing search (IBIAS at the typical corner).
+xmibn IBN pg VDD VDD sky130_fd_pr__pfet_01v8 w={bias_w_ibn} l=4 ad={bias_w_ibn*0.29} as={bias_w_ibn*0.29} pd={2*bias_w_ibn+0.58} ps={2*bias_w_ibn+0.58}
+
+* DAC REFERENCE
+* Eight DAC unit cells in parallel form the VBP diode, so the LSB is the
+* diode current over eight whatever the unit's own law.
+xmnp VBP nb VSS VSS sky130_fd_pr__nfet_01v8 w={bias_w_dac} l=8 ad={bias_w_dac*0.29} as={bias_w_dac*0.29} pd={2*bias_w_dac+0.58} ps={2*bias_w_dac+0.58}
+xu0 VDD VBP VSS VBP hostrim_dac_unit
+xu1 VDD VBP VSS VBP hostrim_dac_unit
+xu2 VDD VBP VSS VBP hostrim_dac_unit
+xu3 VDD VBP VSS VBP hostrim_dac_unit
+xu4 VDD VBP VSS VBP hostrim_dac_unit
+xu5 VDD VBP VSS VBP hostrim_dac_unit
+xu6 VDD VBP VSS VBP hostrim_dac_unit
+xu7 VDD VBP VSS VBP hostrim_dac_unit
+
+* HYSTERESIS REFERENCE
+* IH must drift less than the tail. It is a VGS/R current of the same poly
+* type plus a part of the core current, summed in the VBH diode.
+xmpa da pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; about 0.3 uA into the VGS device
+xmna da g VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; weak inversion, VGS near 0.45 V
+xmnb VBH da g VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; follower closes the VGS/R loop
+* 8 x 116 squares, about 300 kOhm
+xr2a g r4 VSS sky130_fd_pr__res_high_po w=0.69 l=80
+xr2b r4 r5 VSS sky130_fd_pr__res_high_po w=0.69 l=80
+xr2c r5 r6 VSS sky130_fd_pr__res_high_po w=0.69 l=80
+xr2d r6 r7 VSS sky130_fd_pr__res_high_po w=0.69 l=80
+xr2e r7 r8 VSS sky130_fd_pr__res_high_po w=0.69 l=80
+xr2f r8 r9 VSS sky130_fd_pr__res_high_po w=0.69 l=80
+xr2g r9 r10 VSS sky130_fd_pr__res_high_po w=0.69 l=80
+xr2h r10 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=80
+xmnh VBH nb VSS VSS sky130_fd_pr__nfet_01v8 w={bias_w_ptat} l=4 ad={bias_w_ptat*0.29} as={bias_w_ptat*0.29} pd={2*bias_w_ptat+0.58} ps={2*bias_w_ptat+0.58}
+* Low-threshold diodes leave the follower its headroom at ss and -40 C.
+xmpha VBH VBH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; two twins of the hysteresis source
+xmphb VBH VBH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends hostrim_bias

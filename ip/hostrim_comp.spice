@@ -1,0 +1,31 @@
+.include hostrim_comp_sizes.spice
+
+.subckt hostrim_comp VDD VSS VIN VREF IBN XA XB CO
+
+* INPUT PAIR
+* Sizes come from the genetic search. The pair sits in moderate inversion
+* so that the injected trim and hysteresis currents stay under 0.6 of the tail.
+xm1 XA VIN tail VSS sky130_fd_pr__nfet_01v8 w={comp_w1} l={comp_l1} ad={comp_w1*0.29} as={comp_w1*0.29} pd={2*comp_w1+0.58} ps={2*comp_w1+0.58}
+xm2 XB VREF tail VSS sky130_fd_pr__nfet_01v8 w={comp_w1} l={comp_l1} ad={comp_w1*0.29} as={comp_w1*0.29} pd={2*comp_w1+0.58} ps={2*comp_w1+0.58}
+
+* LOAD MIRROR
+* Low-threshold PMOS: with the regular device XA would sit below the pair's
+* source at ss, 1.62 V and -40 C.
+xm3 XA XA VDD VDD sky130_fd_pr__pfet_01v8_lvt w={comp_w3} l={comp_l3} ad={comp_w3*0.29} as={comp_w3*0.29} pd={2*comp_w3+0.58} ps={2*comp_w3+0.58}
+xm4 XB XA VDD VDD sky130_fd_pr__pfet_01v8_lvt w={comp_w3} l={comp_l3} ad={comp_w3*0.29} as={comp_w3*0.29} pd={2*comp_w3+0.58} ps={2*comp_w3+0.58}
+
+* TAIL AND BIAS DIODE
+xm5 tail IBN VSS VSS sky130_fd_pr__nfet_01v8 w={comp_w5} l={comp_l5} ad={comp_w5*0.29} as={comp_w5*0.29} pd={2*comp_w5+0.58} ps={2*comp_w5+0.58}
+xm8 IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 w={comp_w7} l={comp_l7} ad={comp_w7*0.29} as={comp_w7*0.29} pd={2*comp_w7+0.58} ps={2*comp_w7+0.58}
+
+* SECOND STAGE
+xm6 CO XB VDD VDD sky130_fd_pr__pfet_01v8_lvt w={comp_w6} l={comp_l6} ad={comp_w6*0.29} as={comp_w6*0.29} pd={2*comp_w6+0.58} ps={2*comp_w6+0.58}
+xm7 CO IBN VSS VSS sky130_fd_pr__nfet_01v8 w={comp_w7} l={comp_l7} ad={comp_w7*0.29} as={comp_w7*0.29} pd={2*comp_w7+0.58} ps={2*comp_w7+0.58}
+
+* WIRE LOADS
+* Estimates for the drawn core: the XA and XB runs cross the DAC array.
+cxa XA VSS 8f
+cxb XB VSS 8f
+ctail tail VSS 3f
+cco CO VSS 3f
+.ends hostrim_comp

@@ -1,0 +1,97 @@
+hostrim rising trip-point error after one trim at 27 C and 1.8 V
+.include ../ip/hostrim_analog.spice
+.include hostrim_fixture.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param vdd=1.8 vref=1.1
+vdd vdd 0 {vdd}
+vref vrefs 0 {vref}
+vin vins 0 {vref}
+vc4 c4 0 0
+vc3 c3 0 0
+vc2 c2 0 0
+vc1 c1 0 0
+vc0 c0 0 0
+vtm ctm 0 0
+xfix vdd 0 vins vrefs c4 c3 c2 c1 c0 ctm out hostrim_fixture
+
+* The rising sweep must start on the low branch inside the hysteresis band,
+* so every operating point starts from CO high (OUT low). Above the rising
+* trip point there is one solution and the hint has no effect.
+.nodeset v(xfix.xdut.xchannel.co)={vdd}
+
+* Reads the corner's temperature for the measurement after the trim.
+btemp tk 0 v=temper
+rtemp tk 0 1meg
+
+.control
+save v(out) v(vdd) v(vrefs) v(tk)
+op
+let corner_temp = v(tk)
+let row_supply = v(vdd)
+let reference = v(vrefs)
+set corner_temp = $&corner_temp
+set row_supply = $&row_supply
+set reference = $&reference
+
+* TRIM AT 27 C AND 1.8 V
+* The tester applies VIN half a nominal LSB (0.525 mV) above the wanted
+* trip point, so the search ends on the nearest code.
+option temp=27
+alter vdd dc = 1.8
+alter vtm dc = 1.8
+let applied = $reference + 0.000525
+alter vin dc = $&applied
+set found = 0
+foreach weight 16 8 4 2 1
+  let trial = $found + $weight
+  let bit4 = 1.8 * floor(trial / 16)
+  let bit3 = 1.8 * (floor(trial / 8) - 2 * floor(trial / 16))
+  let bit2 = 1.8 * (floor(trial / 4) - 2 * floor(trial / 8))
+  let bit1 = 1.8 * (floor(trial / 2) - 2 * floor(trial / 4))
+  let bit0 = 1.8 * (trial - 2 * floor(trial / 2))
+  set trial = $&trial
+  alter vc4 dc = $&bit4
+  alter vc3 dc = $&bit3
+  alter vc2 dc = $&bit2
+  alter vc1 dc = $&bit1
+  alter vc0 dc = $&bit0
+  op
+  if v(out) > 0.9
+    set found = $trial
+  end
+end
+let found_code = $found
+print found_code
+let bit4 = $row_supply * floor(found_code / 16)
+let bit3 = $row_supply * (floor(found_code / 8) - 2 * floor(found_code / 16))
+let bit2 = $row_supply * (floor(found_code / 4) - 2 * floor(found_code / 8))
+let bit1 = $row_supply * (floor(found_code / 2) - 2 * floor(found_code / 4))
+let bit0 = $row_supply * (found_code - 2 * floor(found_code / 2))
+alter vc4 dc = $&bit4
+alter vc3 dc = $&bit3
+alter vc2 dc = $&bit2
+alter vc1 dc = $&bit1
+alter vc0 dc = $&bit0
+
+* RISING TRIP POINT AT THE ROW'S CONDITIONS
+option temp=$corner_temp
+alter vdd dc = $row_supply
+alter vtm dc = 0
+let half = $row_supply / 2
+set threshold = $&half
+let low = $reference - 0.04
+let high = $reference + 0.02
+dc vin $&low $&high 0.0005
+meas dc coarse when v(out)=$threshold rise=1
+let low = coarse - 0.0003
+let high = coarse + 0.0003
+dc vin $&low $&high 0.00002
+let start_level = v(out)[0]
+meas dc trip when v(out)=$threshold rise=1
+if start_level < $threshold
+  let trip_error_mv = 1000 * (trip - $reference)
+  print trip_error_mv
+end
+.endc
+.end
