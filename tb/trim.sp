@@ -6,7 +6,7 @@ hostrim rising trip-point error after one trim at 27 C and 1.8 V
 .param vdd=1.8 vref=1.1
 vdd vdd 0 {vdd}
 vref vrefs 0 {vref}
-vin vins 0 {vref}
+vin vins 0 dc {vref} pwl(0 {vref} 1u {vref})
 vc4 c4 0 0
 vc3 c3 0 0
 vc2 c2 0 0
@@ -14,11 +14,6 @@ vc1 c1 0 0
 vc0 c0 0 0
 vtm ctm 0 0
 xfix vdd 0 vins vrefs c4 c3 c2 c1 c0 ctm out hostrim_fixture
-
-* The rising sweep must start on the low branch inside the hysteresis band,
-* so every operating point starts from CO high (OUT low). Above the rising
-* trip point there is one solution and the hint has no effect.
-.nodeset v(xfix.xdut.xchannel.co)={vdd}
 
 * Reads the corner's temperature for the measurement after the trim.
 btemp tk 0 v=temper
@@ -75,23 +70,52 @@ alter vc1 dc = $&bit1
 alter vc0 dc = $&bit0
 
 * RISING TRIP POINT AT THE ROW'S CONDITIONS
+* A dc sweep solves every point afresh under the kit's HSPICE compatibility,
+* so inside the hysteresis band it may land on the high branch. Test mode has
+* one solution, so a dc sweep there places the window, and the trip point in
+* normal mode comes from a transient staircase that starts 40 mV below VREF,
+* keeps the low branch, and climbs in 0.02 mV levels of 8 us each.
 option temp=$corner_temp
 alter vdd dc = $row_supply
-alter vtm dc = 0
 let half = $row_supply / 2
 set threshold = $&half
 let low = $reference - 0.04
-let high = $reference + 0.02
+let high = $reference + 0.03
 dc vin $&low $&high 0.0005
-meas dc coarse when v(out)=$threshold rise=1
-let low = coarse - 0.0003
-let high = coarse + 0.0003
-dc vin $&low $&high 0.00002
-let start_level = v(out)[0]
-meas dc trip when v(out)=$threshold rise=1
-if start_level < $threshold
-  let trip_error_mv = 1000 * (trip - $reference)
-  print trip_error_mv
+meas dc located when v(out)=$threshold rise=1
+set located = $&located
+
+alter vtm dc = 0
+set levels = 30
+set pitch = 0.02m
+set dwell = 8u
+let first = $located - 0.3m
+set first = $&first
+let pw = vector(4 * $levels + 4)
+let pw[1] = $reference - 0.04
+let pw[2] = 5u
+let pw[3] = $reference - 0.04
+let k = 0
+while k < $levels
+  let pw[4*k+4] = 5u + k*$dwell + 10n
+  let pw[4*k+5] = $first + k*$pitch
+  let pw[4*k+6] = 5u + (k+1)*$dwell
+  let pw[4*k+7] = $first + k*$pitch
+  let k = k + 1
+end
+alter @vin[pwl] = pw
+let stop = 5u + $levels*$dwell
+set stop = $&stop
+tran 10n $stop 0 0.5u
+let outn = v(out) / v(vdd)
+let start_level = outn[0]
+meas tran flip when outn=0.5 rise=1
+let flipped = floor((flip - 5u) / $dwell)
+if start_level < 0.5
+  if flipped > 0
+    let trip_error_mv = 1000 * ($first + (flipped - 0.5) * $pitch - $reference)
+    print trip_error_mv
+  end
 end
 .endc
 .end
