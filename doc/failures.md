@@ -1,0 +1,38 @@
+# Design failures
+
+Each entry is a fault met while building the first cut, with its cause and fix.
+
+## Load mirror below the pair's source at ss, -40 C, 1.62 V
+With pfet_01v8 in M3 and M4 the diode needs about 1.15 V of VSG at ss and -40 C, so XA
+sits near 0.47 V while the pair's common source is near 0.4 V. M1 leaves saturation.
+The mirror and the second-stage device M6 are now pfet_01v8_lvt (VT about 0.65 V there),
+which puts XA near 0.9 V. The price is mismatch: the kit's lvt coefficient is 10.8 mV·µm
+against 5.8 mV·µm (runs/sizing/pelgrom.md), and the sizing cost takes the lvt figure.
+
+## Start-up device with no voltage across it
+The first start-up device injected current from the PMOS gate node into the NMOS diode.
+At ss, -40 C and 1.62 V the reference sat in a near-zero state with both nodes at 0.54 V,
+so the device had no VDS and the core current was 5 nA. The device now pulls the PMOS
+gate to ground, which works whatever the zero state's voltages are.
+
+## Start-up pull-down too weak when cold
+At -40 C the 1 µm device that switches the start-up off did not overcome the 20 µm pull-up,
+so the start-up device stayed on and held the core at a third of its current. The
+switch-off device is 4/0.5 µm and the pull-up is two 0.42/20 µm devices in series (the
+kit's models end at 20 µm, and a single 40 µm device has no model).
+
+## VBH diode unable to carry the VGS/R current
+The VGS/R follower needs about 1.5 µA through the VBH diode. A 1/8 µm regular PMOS diode
+could not carry it within the supply, so the follower fell into triode with VBH 2 mV above
+its source. The VBH diodes are now two 2/2 µm pfet_01v8_lvt devices, the twins of the
+hysteresis source.
+
+## Mirror ratio set by widths of different devices
+The comparator bias IBN was written as a width ratio of the reference's 2 µm PMOS. The
+kit's pfet_01v8 threshold rises with width (1.07 V at 1 µm, 1.14 V at 4 µm at tt), so 8 µm
+gave 2.04 µA where the ratio promised 2.9 µA. The sizing tool now converts IBIAS with the
+simulated 3.92 µm per µA at tt, and the DAC's VBP diode is built from the DAC's own unit.
+
+## Headroom of PMOS devices read with the wrong sign
+ngspice gives a PMOS its VDS and VDSAT as positive numbers. The first sizing deck negated
+them and read the mirror's headroom as -0.7 V. The deck now takes VDS - VDSAT for both types.
