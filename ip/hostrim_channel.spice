@@ -8,4 +8,8 @@ xcomp VDD VSS VIN VREF IBN xa xb co hostrim_comp
 xdac VDD VSS VBP D4 D3 D2 D1 D0 xa xb hostrim_dac
 xhyst VDD VSS VBH OUT TM xb hostrim_hyst
 xbuf VDD VSS co OUT hostrim_buf
+
+* WIRE LOADS
+cco co VSS 2f
+cout OUT VSS 4f
 .ends hostrim_channel
