@@ -25,7 +25,7 @@ ip/hostrim_dac.spice: ip/hostrim_dac.py
 # Outside CI. It records the run in runs/sizing/ and rewrites
 # ip/hostrim_comp_sizes.spice.
 size: all
-	$(PYTHON) -m sizing.run --seed $(SEED) --population 24 --generations 16 --workers 5
+	$(PYTHON) -m sizing.run --seed $(SEED) --population 24 --generations 16 --workers 7
 
 size-check: all
 	$(PYTHON) -m sizing.run --check --workers 2

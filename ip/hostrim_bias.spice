@@ -1,6 +1,10 @@
 .include hostrim_comp_sizes.spice
 .include hostrim_dac_unit.spice
 
+* DAC reference width, set with the sized pair's gm1 for a mid-scale LSB of
+* 1.05 mV at tt. The sizing deck scales it for every candidate in the same way.
+.param bias_w_dac=0.96
+
 .subckt hostrim_bias VDD VSS VBP VBH IBN
 
 * BETA MULTIPLIER
@@ -35,8 +39,7 @@ xmibn IBN pg VDD VDD sky130_fd_pr__pfet_01v8 w={bias_w_ibn} l=4 ad={bias_w_ibn*0
 * DAC REFERENCE
 * Eight DAC unit cells in parallel form the VBP diode, so the LSB is the
 * diode current over eight whatever the unit's own law.
-* 0.94 um gives a mid-scale LSB of 1.05 mV with the sized pair's gm1 at tt.
-xmnp VBP nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.94 l=8 ad=0.27 as=0.27 pd=2.46 ps=2.46
+xmnp VBP nb VSS VSS sky130_fd_pr__nfet_01v8 w={bias_w_dac} l=8 ad={bias_w_dac*0.29} as={bias_w_dac*0.29} pd={2*bias_w_dac+0.58} ps={2*bias_w_dac+0.58}
 xu0 VDD VBP VSS VBP hostrim_dac_unit
 xu1 VDD VBP VSS VBP hostrim_dac_unit
 xu2 VDD VBP VSS VBP hostrim_dac_unit

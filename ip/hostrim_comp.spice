@@ -18,6 +18,16 @@ xm4 XB XA VDD VDD sky130_fd_pr__pfet_01v8_lvt w={comp_w3} l={comp_l3} ad={comp_w
 xm5 tail IBN VSS VSS sky130_fd_pr__nfet_01v8 w={comp_w5} l={comp_l5} ad={comp_w5*0.29} as={comp_w5*0.29} pd={2*comp_w5+0.58} ps={2*comp_w5+0.58}
 xm8 IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 w={comp_w7} l={comp_l7} ad={comp_w7*0.29} as={comp_w7*0.29} pd={2*comp_w7+0.58} ps={2*comp_w7+0.58}
 
+* BIAS DECOUPLING
+* CO swings the full supply across M7's gate-drain capacitance into IBN, which
+* moves the tail current and kicks VIN through M1's gate. Behind the 100 kOhm
+* source that kick made test mode oscillate within 0.2 mV of the trip point.
+* Four 10/10 um gate capacitors (about 3.4 pF) hold IBN.
+xmc1 VSS IBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmc2 VSS IBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmc3 VSS IBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmc4 VSS IBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * SECOND STAGE
 xm6 CO XB VDD VDD sky130_fd_pr__pfet_01v8_lvt w={comp_w6} l={comp_l6} ad={comp_w6*0.29} as={comp_w6*0.29} pd={2*comp_w6+0.58} ps={2*comp_w6+0.58}
 xm7 CO IBN VSS VSS sky130_fd_pr__nfet_01v8 w={comp_w7} l={comp_l7} ad={comp_w7*0.29} as={comp_w7*0.29} pd={2*comp_w7+0.58} ps={2*comp_w7+0.58}
