@@ -36,3 +36,26 @@ simulated 3.92 µm per µA at tt, and the DAC's VBP diode is built from the DAC'
 ## Headroom of PMOS devices read with the wrong sign
 ngspice gives a PMOS its VDS and VDSAT as positive numbers. The first sizing deck negated
 them and read the mirror's headroom as -0.7 V. The deck now takes VDS - VDSAT for both types.
+
+## Test mode oscillating near the trip point
+With VIN behind its 100 kOhm source, test mode at code 16 toggled OUT about 190 times in
+20 µs when VIN sat 0.05 to 0.2 mV above the trip point, and VIN swung 4.3 mV. CO swings the
+whole supply across M7's gate-drain capacitance into IBN, which moves the tail current, and
+the tail node kicks VIN through M1's gate. A large capacitor on IBN stopped it, and one on VIN
+or the tail did too. Four 10/10 µm nfet gate capacitors (about 3.4 pF) now hold IBN, and a
+scan of VIN in 0.1 mV steps across the trip point at tt, ss_cold and ff_hot shows no toggling.
+Without the fix a SAR decision within 0.2 mV of a trip point would have been random.
+
+## Dc sweeps that jump between branches
+Under the kit's HSPICE compatibility mode, ngspice solves every point of a dc sweep afresh.
+Inside the hysteresis band a normal-mode sweep landed on either branch from point to point,
+and the first trim bench read the falling trip point as the rising one (-10 to -15 mV of
+error). A nodeset on CO did not hold it. Normal-mode trip points now come from settled levels
+of a transient staircase, which keeps its branch. Test mode has one solution, so dc sweeps
+serve there.
+
+## Controller unusable after one analysis in d_cosim
+The Icarus library behind d_cosim runs once per ngspice process. A second analysis or a
+reset leaves the controller dead, and past about 1 ms of simulated time the shim reports time
+reversal at D and TDO edges. The sar bench therefore runs the 32-code trip points and the
+searches in separate ngspice processes, each search under 1 ms.
