@@ -1,9 +1,9 @@
 .include hostrim_comp_sizes.spice
 .include hostrim_dac_unit.spice
 
-* DAC reference width, set with the sized pair's gm1 for a mid-scale LSB of
-* 1.05 mV at tt. The sizing deck scales it for every candidate in the same way.
-.param bias_w_dac=0.96
+* DAC reference width, set with the sized pair's gm1 for a mid-scale LSB near
+* 1.07 mV at tt. The sizing deck scales it for every candidate in the same way.
+.param bias_w_dac=1.95
 
 .subckt hostrim_bias VDD VSS VBP VBH IBN
 
@@ -39,7 +39,8 @@ xmibn IBN pg VDD VDD sky130_fd_pr__pfet_01v8 w={bias_w_ibn} l=4 ad={bias_w_ibn*0
 * DAC REFERENCE
 * Eight DAC unit cells in parallel form the VBP diode, so the LSB is the
 * diode current over eight whatever the unit's own law.
-xmnp VBP nb VSS VSS sky130_fd_pr__nfet_01v8 w={bias_w_dac} l=8 ad={bias_w_dac*0.29} as={bias_w_dac*0.29} pd={2*bias_w_dac+0.58} ps={2*bias_w_dac+0.58}
+* At 12 um the LSB over gm1 moves 2 % from ss to ff; 8 um gave 12 % and 16 um -6 %.
+xmnp VBP nb VSS VSS sky130_fd_pr__nfet_01v8 w={bias_w_dac} l=12 ad={bias_w_dac*0.29} as={bias_w_dac*0.29} pd={2*bias_w_dac+0.58} ps={2*bias_w_dac+0.58}
 xu0 VDD VBP VSS VBP hostrim_dac_unit
 xu1 VDD VBP VSS VBP hostrim_dac_unit
 xu2 VDD VBP VSS VBP hostrim_dac_unit
@@ -55,20 +56,17 @@ xu7 VDD VBP VSS VBP hostrim_dac_unit
 xmpa da pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; about 0.3 uA into the VGS device
 xmna da g VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; weak inversion, VGS near 0.45 V
 xmnb VBH da g VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; follower closes the VGS/R loop
-* 8 x 230 squares, about 600 kOhm, the core resistor's type
+* 6 x 230 squares, about 450 kOhm, the core resistor's type
 xr2a g r4 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xr2b r4 r5 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xr2c r5 r6 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xr2d r6 r7 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xr2e r7 r8 VSS sky130_fd_pr__res_high_po w=0.35 l=80
-xr2f r8 r9 VSS sky130_fd_pr__res_high_po w=0.35 l=80
-xr2g r9 r10 VSS sky130_fd_pr__res_high_po w=0.35 l=80
-xr2h r10 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=80
-* 1.25 um of PTAT current against the VGS/R current holds the hysteresis
-* within 14 to 16 mV from -40 to 125 C.
-xmnh VBH nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xr2f r8 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=80
+* 1 um of PTAT current against the VGS/R current holds the hysteresis
+* within 13.5 to 15.5 mV from -40 to 125 C at every corner.
+xmnh VBH nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Low-threshold diodes leave the follower its headroom at ss and -40 C.
-xmpha VBH VBH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; three twins of the hysteresis source
+xmpha VBH VBH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; two twins of the hysteresis source
 xmphb VBH VBH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmphc VBH VBH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends hostrim_bias

@@ -11,7 +11,7 @@ xnap1 enb OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 xnap2 enb tmb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * SOURCE
-* Twin of the three VBH diodes in the reference, so IH is a third of their current.
+* Twin of the two VBH diodes in the reference, so IH is half their current.
 xmh mid VBH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xms IH enb mid VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends hostrim_hyst
