@@ -35,7 +35,30 @@ VIN --> M1   hostrim_comp   M2 <-- VREF                      |
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the recorded sign-off run in runs/signoff/ (`signoff run
+signoff/hostrim.toml`, which ended SIGNOFF OPEN). All are simulated on the schematic, with
+junction areas and estimated wire loads, and none comes from an extracted layout or from the
+model, neither of which exists yet. The worst value is over the three corners (tt; ss, 1.62 V,
+-40 C; ff, 1.98 V, 125 C) and each row's own conditions and samples.
+
+| Row | Limit | At tt | Worst | Status |
+|---|---|---|---|---|
+| Trip-point error after trim, 20 samples, -40 and 125 C, 1.62 and 1.98 V | ±4 mV | -0.54 to 0.90 mV | -0.82 to 0.90 mV | met |
+| Trim range at 27 C, smaller side | ≥ 15 mV | 16.23 mV | 16.23 mV | met |
+| Largest trim step at 27 C | ≤ 1.2 mV | 1.11 mV | 1.11 mV | met |
+| Delay at 10 mV overdrive | ≤ 300 ns | 162 ns | 165 ns (ss, -40 C) | met |
+| Hysteresis, codes 0, 16 and 31 | 10 to 20 mV | 14.2 to 14.6 mV | 13.4 to 15.4 mV | met |
+| Trip-point shift from 1.62 to 1.98 V | ≤ 2 mV | 0.00 mV | 0.02 mV | met |
+| Supply current | ≤ 40 µA | 19.6 µA | | met |
+| Test-mode search against the best code | ≤ 1 LSB | 0 | 0 | met |
+| Channel from power-up, wrong decisions | 0 | 0 | 0 | met |
+| Reference start-up after 90 % of the supply | ≤ 50 µs | 0.41 µs | 0.57 µs | met |
+| Model trip point against the transistors | ≤ 0.5 mV | | | not built |
+| Controller bench, reset test and flow | 0 failures, no negative slack | | | not built |
+| Untrimmed offset sigma (stretch), 20 samples | ≤ 4 mV | 0.83 mV | | met |
+| Delay (stretch) | ≤ 150 ns | 162 ns | 165 ns | missed |
+
+The trip-point resolution of the supply-shift bench is 0.02 mV.
 
 ## Commands
 
