@@ -59,3 +59,10 @@ The Icarus library behind d_cosim runs once per ngspice process. A second analys
 reset leaves the controller dead, and past about 1 ms of simulated time the shim reports time
 reversal at D and TDO edges. The sar bench therefore runs the 32-code trip points and the
 searches in separate ngspice processes, each search under 1 ms.
+
+## Output pulse during power-up (open)
+On the channel bench's 10 µs supply ramp, OUT goes high for about 0.2 µs at 7.2 µs, with VDD
+near 1.3 V and VIN 40 mV below VREF, before the reference has settled. The channel bench
+counts decisions only from 60 µs on, so no row sees it. A monitor output that pulses while
+the supply is below its range is usually masked by the chip's power-on reset, but the IP
+should hold OUT low until its reference runs. It is open and listed in signoff/pending.
