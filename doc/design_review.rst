@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and were given only
-the requirements and the plan. They worked concrete cases by hand and reported the faults
-that they could show. A second reading of the plan added two cases (S1 and S2). The table
-keeps each failing case, its severity, the fix or the reason for none, and the test or run
-of this project that covers it.
+Before any design work, concrete cases were worked through the plan by hand against the
+requirements, and each fault that could be shown was recorded with its failing case. A
+second reading of the plan added two cases (S1 and S2). The table keeps each failing case,
+its severity, the fix or the reason for none, and the test or run of this project that
+covers it.
 
 .. list-table::
    :header-rows: 1

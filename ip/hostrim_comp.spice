@@ -15,6 +15,7 @@ xm3 XA XA VDD VDD sky130_fd_pr__pfet_01v8_lvt w={comp_w3} l={comp_l3} ad={comp_w
 xm4 XB XA VDD VDD sky130_fd_pr__pfet_01v8_lvt w={comp_w3} l={comp_l3} ad={comp_w3*0.29} as={comp_w3*0.29} pd={2*comp_w3+0.58} ps={2*comp_w3+0.58}
 
 * TAIL AND BIAS DIODE
+* M5 over M8 sets the tail at about four times IBN, as the search chose.
 xm5 tail IBN VSS VSS sky130_fd_pr__nfet_01v8 w={comp_w5} l={comp_l5} ad={comp_w5*0.29} as={comp_w5*0.29} pd={2*comp_w5+0.58} ps={2*comp_w5+0.58}
 xm8 IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 w={comp_w7} l={comp_l7} ad={comp_w7*0.29} as={comp_w7*0.29} pd={2*comp_w7+0.58} ps={2*comp_w7+0.58}
 
@@ -29,6 +30,8 @@ xmc3 VSS IBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps
 xmc4 VSS IBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * SECOND STAGE
+* M7 is M8's twin, so the second stage sinks IBN. M6 is the search's trade of
+* delay against area.
 xm6 CO XB VDD VDD sky130_fd_pr__pfet_01v8_lvt w={comp_w6} l={comp_l6} ad={comp_w6*0.29} as={comp_w6*0.29} pd={2*comp_w6+0.58} ps={2*comp_w6+0.58}
 xm7 CO IBN VSS VSS sky130_fd_pr__nfet_01v8 w={comp_w7} l={comp_l7} ad={comp_w7*0.29} as={comp_w7*0.29} pd={2*comp_w7+0.58} ps={2*comp_w7+0.58}
 

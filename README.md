@@ -71,8 +71,12 @@ generated netlists first.
 | `make signoff` | The main job: the whole sign-off run, `signoff run signoff/hostrim.toml`. |
 | `make check` | The tests: pytest on tests/, then the whole sign-off run. CI runs this. |
 
-`make size` reruns the genetic search with its fixed seed (about 12 minutes on five
-workers). It rewrites runs/sizing/ and ip/hostrim_comp_sizes.spice.
+`make size` reruns the genetic search with its fixed seed (about 8 minutes on seven
+workers). It rewrites runs/sizing/ and ip/hostrim_comp_sizes.spice. The recorded search ran
+before the DAC reference's length and the hysteresis branch were last tuned. Neither acts in
+the search's test-mode runs, where the DAC is scaled to each candidate and the hysteresis
+is off, but the hysteresis branch's current is part of the supply current. So
+`make size-check`, which reruns the chosen sizes, reports that figure moved.
 
 The project needs these tools on the machine:
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF
