@@ -23,7 +23,7 @@ xm8 IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 w={comp_w7} l={comp_l7} ad={comp_w7*
 * CO swings the full supply across M7's gate-drain capacitance into IBN, which
 * moves the tail current and kicks VIN through M1's gate. Behind the 100 kOhm
 * source that kick made test mode oscillate within 0.2 mV of the trip point.
-* Four 10/10 um gate capacitors (about 3.4 pF) hold IBN.
+* Four 10/10 um gate capacitors (about 2.8 pF at tt) hold IBN.
 xmc1 VSS IBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmc2 VSS IBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmc3 VSS IBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58

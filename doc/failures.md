@@ -42,7 +42,7 @@ With VIN behind its 100 kOhm source, test mode at code 16 toggled OUT about 190 
 20 µs when VIN sat 0.05 to 0.2 mV above the trip point, and VIN swung 4.3 mV. CO swings the
 whole supply across M7's gate-drain capacitance into IBN, which moves the tail current, and
 the tail node kicks VIN through M1's gate. A large capacitor on IBN stopped it, and one on VIN
-or the tail did too. Four 10/10 µm nfet gate capacitors (about 3.4 pF) now hold IBN, and a
+or the tail did too. Four 10/10 µm nfet gate capacitors (about 2.8 pF at tt) now hold IBN, and a
 scan of VIN in 0.1 mV steps across the trip point at tt, ss_cold and ff_hot shows no toggling.
 Without the fix a SAR decision within 0.2 mV of a trip point would have been random.
 
