@@ -16,14 +16,15 @@ vtm ctm 0 0
 xfix vdd 0 vins vrefs c4 c3 c2 c1 c0 ctm out hostrim_fixture
 
 * Idle current is taken from a settled transient, since a failed operating
-* point would silently fall back to one.
+* point would silently fall back to one. After OUT rises the supply current
+* takes about 200 us to settle, so the high window is late.
 .control
 save i(vdd) v(out)
-tran 50n 40u
+tran 50n 300u
 meas tran idd_low avg i(vdd) from=15u to=20u
-meas tran idd_high avg i(vdd) from=35u to=40u
+meas tran idd_high avg i(vdd) from=260u to=300u
 meas tran out_low avg v(out) from=15u to=20u
-meas tran out_high avg v(out) from=35u to=40u
+meas tran out_high avg v(out) from=260u to=300u
 let idd_low_ua = -1e6 * idd_low
 let idd_high_ua = -1e6 * idd_high
 let idd_ua = idd_low_ua
