@@ -1,11 +1,9 @@
-.include hostrim_comp.spice
-.include hostrim_dac.spice
+.include hostrim_core.spice
 .include hostrim_hyst.spice
 .include hostrim_buf.spice
 
 .subckt hostrim_channel VDD VSS VIN VREF VBP VBH IBN D4 D3 D2 D1 D0 TM OUT
-xcomp VDD VSS VIN VREF IBN xa xb co hostrim_comp
-xdac VDD VSS VBP D4 D3 D2 D1 D0 xa xb hostrim_dac
+xcore VDD VSS VIN VREF IBN VBP D4 D3 D2 D1 D0 xa xb co hostrim_core
 xhyst VDD VSS VBH OUT TM xb hostrim_hyst
 xbuf VDD VSS co OUT hostrim_buf
 

@@ -34,11 +34,4 @@ xmc4 VSS IBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps
 * delay against area.
 xm6 CO XB VDD VDD sky130_fd_pr__pfet_01v8_lvt w={comp_w6} l={comp_l6} ad={comp_w6*0.29} as={comp_w6*0.29} pd={2*comp_w6+0.58} ps={2*comp_w6+0.58}
 xm7 CO IBN VSS VSS sky130_fd_pr__nfet_01v8 w={comp_w7} l={comp_l7} ad={comp_w7*0.29} as={comp_w7*0.29} pd={2*comp_w7+0.58} ps={2*comp_w7+0.58}
-
-* WIRE LOADS
-* Estimates for the drawn core: the XA and XB runs cross the DAC array.
-cxa XA VSS 8f
-cxb XB VSS 8f
-ctail tail VSS 3f
-cco CO VSS 3f
 .ends hostrim_comp

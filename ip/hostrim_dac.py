@@ -25,7 +25,7 @@ def netlist():
         lines += [f"xa{bit}_{unit} VDD VBP d{bit}b IA hostrim_dac_unit" for unit in range(2 ** bit)]
     lines += ["", "* HALF-SCALE UNITS INTO XB", "* Their switches are held on, so they see the same VDS as the trim units."]
     lines += [f"xb_{unit} VDD VBP VSS IB hostrim_dac_unit" for unit in range(HALF_SCALE)]
-    lines += ["", "* WIRE LOADS", "* Estimates for the array's output rails.", "cia IA VSS 10f", "cib IB VSS 6f", ".ends hostrim_dac", ""]
+    lines += [".ends hostrim_dac", ""]
     return "\n".join(lines)
 
 

@@ -1,6 +1,10 @@
 * hostrim comparator candidate at one corner
 .include header.spice
-.include @ROOT@/ip/hostrim_analog.spice
+.include @ROOT@/ip/hostrim_bias.spice
+.include @ROOT@/ip/hostrim_comp.spice
+.include @ROOT@/ip/hostrim_dac.spice
+.include @ROOT@/ip/hostrim_hyst.spice
+.include @ROOT@/ip/hostrim_buf.spice
 * The candidate's sizes come last, so they replace the committed ones.
 .include sizes.spice
 
@@ -21,7 +25,23 @@ vd2 d2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vd1 d1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vd0 d0 0 {vdd*(code-2*floor(code/2))}
 vtm tm 0 {vdd}
-xdut vdd 0 vin vref d4 d3 d2 d1 d0 tm out hostrim_analog
+
+* CANDIDATE CHANNEL
+* The blocks are wired here rather than through hostrim_analog, so that the
+* estimated wire loads of the drawn core, which its schematic no longer holds,
+* stay on the candidate.
+xbias vdd 0 vbp vbh ibn hostrim_bias
+xcomp vdd 0 vin vref ibn xa xb co hostrim_comp
+xdac vdd 0 vbp d4 d3 d2 d1 d0 xa xb hostrim_dac
+xhyst vdd 0 vbh out tm xb hostrim_hyst
+xbuf vdd 0 co out hostrim_buf
+cxa xa 0 18f
+cxb xb 0 14f
+cco co 0 5f
+cout out 0 4f
+cvbp vbp 0 15f
+cvbh vbh 0 10f
+cibn ibn 0 10f
 
 * LOGIC-GATE LOAD
 xln outb out 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
@@ -40,13 +60,13 @@ meas dc trip16 when outn=0.5 rise=1
 set vt16 = $&trip16
 alter vin dc = $vt16
 op
-let gm1 = @m.xdut.xchannel.xcomp.xm1.msky130_fd_pr__nfet_01v8[gm]
+let gm1 = @m.xcomp.xm1.msky130_fd_pr__nfet_01v8[gm]
 let gm1_us = gm1 * 1e6
-let gm3_us = @m.xdut.xchannel.xcomp.xm3.msky130_fd_pr__pfet_01v8_lvt[gm] * 1e6
+let gm3_us = @m.xcomp.xm3.msky130_fd_pr__pfet_01v8_lvt[gm] * 1e6
 set g1 = $&gm1_us
 set g3 = $&gm3_us
-let lsb = (@m.xdut.xchannel.xcomp.xm2.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xchannel.xcomp.xm4.msky130_fd_pr__pfet_01v8_lvt[id]) / 16
-let wdac = @m.xdut.xbias.xmnp.msky130_fd_pr__nfet_01v8[w] * 1e6 * gm1 * 1.05e-3 / lsb
+let lsb = (@m.xcomp.xm2.msky130_fd_pr__nfet_01v8[id] - @m.xcomp.xm4.msky130_fd_pr__pfet_01v8_lvt[id]) / 16
+let wdac = @m.xbias.xmnp.msky130_fd_pr__nfet_01v8[w] * 1e6 * gm1 * 1.05e-3 / lsb
 if wdac < 0.42
   let wdac = 0.42
 end
@@ -67,19 +87,19 @@ set vt = $&trip
 alter vin dc = $vt
 op
 let idd_ua = -i(vdd) * 1e6
-let id1_ua = @m.xdut.xchannel.xcomp.xm1.msky130_fd_pr__nfet_01v8[id] * 1e6
-let id3 = @m.xdut.xchannel.xcomp.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
-let id4 = @m.xdut.xchannel.xcomp.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
-let id5 = @m.xdut.xchannel.xcomp.xm5.msky130_fd_pr__nfet_01v8[id]
+let id1_ua = @m.xcomp.xm1.msky130_fd_pr__nfet_01v8[id] * 1e6
+let id3 = @m.xcomp.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
+let id4 = @m.xcomp.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
+let id5 = @m.xcomp.xm5.msky130_fd_pr__nfet_01v8[id]
 let itail_ua = id5 * 1e6
 let inj_ratio = 1 - (id3 + id4) / id5
-let h1 = @m.xdut.xchannel.xcomp.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xchannel.xcomp.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let h2 = @m.xdut.xchannel.xcomp.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xchannel.xcomp.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let h1 = @m.xcomp.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xcomp.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let h2 = @m.xcomp.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xcomp.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 * ngspice gives a PMOS its VSD and VSDSAT as positive numbers.
-let h3 = @m.xdut.xchannel.xcomp.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xchannel.xcomp.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let h4 = @m.xdut.xchannel.xcomp.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xchannel.xcomp.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let h5 = @m.xdut.xchannel.xcomp.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xchannel.xcomp.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-let h8 = @m.xdut.xchannel.xcomp.xm8.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xchannel.xcomp.xm8.msky130_fd_pr__nfet_01v8[vdsat]
+let h3 = @m.xcomp.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xcomp.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h4 = @m.xcomp.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xcomp.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h5 = @m.xcomp.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xcomp.xm5.msky130_fd_pr__nfet_01v8[vdsat]
+let h8 = @m.xcomp.xm8.msky130_fd_pr__nfet_01v8[vds] - @m.xcomp.xm8.msky130_fd_pr__nfet_01v8[vdsat]
 let headroom_min_v = h1
 foreach h h2 h3 h4 h5 h8
   if $h < headroom_min_v
