@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -79,6 +80,21 @@ def simulate(template, folder, replacements, names):
     return read_values(done.stdout, names)
 
 
+def search(folder, common, program, index, threshold):
+    """The code that one test-mode search finds, from TDO, checked against D."""
+    run = folder / f"search{index}"
+    run.mkdir(parents=True, exist_ok=True)
+    link = run / "hostrim_tmc.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(program)
+    (run / "applied.spice").write_text(f".param applied={threshold + NOMINAL_LSB / 2:.9f}\n")
+    result = simulate("search.sp", run, common, ["tdo_code", "d_code", "search_done"])
+    tdo, held = int(result["tdo_code"]), int(result["d_code"])
+    if tdo != held:
+        raise SarError(f"threshold {index}: TDO gave {tdo} and D holds {held}")
+    return tdo
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     common = {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"],
@@ -91,18 +107,15 @@ def main():
     values = simulate("trips.sp", folder / "trips", common, names)
     trips = [values[f"trip{code}"] for code in range(CODES)]
 
+    # SEARCHES
+    # Each threshold runs in its own folder and ngspice process, all four at once.
+    applied = thresholds(trips)
+    with ThreadPoolExecutor(max_workers=len(applied)) as pool:
+        results = list(pool.map(lambda index: search(folder, common, program, index, applied[index][1]),
+                                range(len(applied))))
+
     found, best = [], []
-    for index, (reason, threshold) in enumerate(thresholds(trips)):
-        run = folder / f"search{index}"
-        run.mkdir(parents=True, exist_ok=True)
-        link = run / "hostrim_tmc.vvp"
-        link.unlink(missing_ok=True)
-        link.symlink_to(program)
-        (run / "applied.spice").write_text(f".param applied={threshold + NOMINAL_LSB / 2:.9f}\n")
-        result = simulate("search.sp", run, common, ["tdo_code", "d_code", "search_done"])
-        tdo, held = int(result["tdo_code"]), int(result["d_code"])
-        if tdo != held:
-            raise SarError(f"threshold {index}: TDO gave {tdo} and D holds {held}")
+    for index, ((reason, threshold), tdo) in enumerate(zip(applied, results)):
         found.append(tdo)
         best.append(best_code(trips, threshold))
         print(f"# threshold {index}, {reason}: {threshold:.6f} V")
