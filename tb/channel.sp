@@ -62,8 +62,11 @@ else
   let at = time[1,points-1]
 
   * EDGES AND LEVELS BY WINDOW
-  * Power-up is excluded up to 60 us, inside the start-up budget.
-  compose window_start values 60u 100u 150u 200u 320u
+  * Decisions count from the moment VDD passes 0.6 V, so a pulse while the
+  * reference starts is a wrong decision.
+  meas tran vdd_alive when v(vdd)=0.6 rise=1
+  compose window_start values 0 100u 150u 200u 320u
+  let window_start[0] = vdd_alive
   compose window_stop values 100u 150u 200u 320u 441u
   compose window_edges values 0 1 1 1 1
   compose window_level values 0 1 0 1 0

@@ -19,7 +19,7 @@ xslow vdds 0 vins vrefs vdds 0 0 0 0 0 outs hostrim_fixture
 * end. Such a copy, or two copies below a tenth of the 0.7 uA core current,
 * print the run length.
 .control
-save v(vddf) v(vdds)
+save v(vddf) v(vdds) v(outf) v(outs)
 save @m.xfast.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 save @m.xslow.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 tran 0.1u 2m 0 0.5u
@@ -72,5 +72,15 @@ if ref < 0.07u
   let settle_us = 1e6*tend
 end
 print settle_fast_us settle_slow_us settle_us
+
+* OUTPUT HIGH DURING POWER-UP
+* VIN stays 40 mV below VREF, so OUT must stay low from VDD = 0.6 V on.
+let dt = time[1,last] - time[0,last-1]
+let high_fast = (v(outf) gt v(vddf)/2) * (v(vddf) gt 0.6)
+let high_slow = (v(outs) gt v(vdds)/2) * (v(vdds) gt 0.6)
+let out_high_fast_us = 1e6 * mean(high_fast[1,last] * dt) * length(dt)
+let out_high_slow_us = 1e6 * mean(high_slow[1,last] * dt) * length(dt)
+let out_high_us = out_high_fast_us + out_high_slow_us
+print out_high_fast_us out_high_slow_us out_high_us
 .endc
 .end

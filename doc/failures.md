@@ -60,9 +60,26 @@ reset leaves the controller dead, and past about 1 ms of simulated time the shim
 reversal at D and TDO edges. The sar bench therefore runs the 32-code trip points and the
 searches in separate ngspice processes, each search under 1 ms.
 
-## Output pulse during power-up (open)
-On the channel bench's 10 µs supply ramp, OUT goes high for about 0.2 µs at 7.2 µs, with VDD
-near 1.3 V and VIN 40 mV below VREF, before the reference has settled. The channel bench
-counts decisions only from 60 µs on, so no row sees it. A monitor output that pulses while
-the supply is below its range is usually masked by the chip's power-on reset, but the IP
-should hold OUT low until its reference runs. It is open and listed in signoff/pending.
+## Output pulse during power-up
+On the channel bench's 10 µs supply ramp, OUT went high for about 0.2 µs at 7.2 µs, with VDD
+near 1.3 V and VIN 40 mV below VREF. The reference starts abruptly there. IBN turned M7 on
+at once while XB still sat near VDD, so CO fell until the first stage balanced about 0.2 µs
+later. For a power-good monitor that is a false good. The channel bench counted decisions
+only from 60 µs on, so no row saw it. The buffer's first stage is now a NOR of CO and a hold
+node. A gate capacitor to VDD keeps hold at the supply while the reference is off, a copy of
+M8 discharges it once IBN carries current, and the 0.8 pF delays the release by about 1 µs.
+The channel bench now counts from VDD = 0.6 V, and the startup bench prints how long OUT is
+high on its 1 µs and 1 ms ramps (row powerup_hold, 0.058 µs at tt without the hold, 0 with it).
+
+## Supply current that followed the time step
+In the iq bench at tt, after OUT rose, OUT sat a few mV above VDD and the supply current
+crept for about 100 µs. Rerun with a 0.1 µs step ceiling, the same instant read 8 mV above
+VDD and 2.4 µA less current. No capacitor holds such a charge. OUT is a stiff node, gate
+charge behind a PMOS in triode with a time constant near 0.1 ns, and the trapezoidal rule
+does not damp an error on such a node at 50 ns steps, so the companion current alternates
+in sign from step to step and the node never settles. The test-mode searches at tt showed
+the same ringing at VIN and IBN (design review, R4), where the solver fell to 2.5 ns steps
+for the last 180 µs of each search. Every bench now runs with Gear integration ([spice] options in the sign-off
+configurations). With it OUT reads 1.800 V and the current 17.29 µA at 22 µs whether the
+ceiling is 0.1 µs or none, and the delay at -40 C is 144.9, 145.4 and 145.7 ns at 0.5, 1
+and 2 ns ceilings. A tt search now takes about a minute instead of 9 to 11.
