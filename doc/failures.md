@@ -81,5 +81,5 @@ in sign from step to step and the node never settles. The test-mode searches at 
 the same ringing at VIN and IBN (design review, R4), where the solver fell to 2.5 ns steps
 for the last 180 µs of each search. Every bench now runs with Gear integration ([spice] options in the sign-off
 configurations). With it OUT reads 1.800 V and the current 17.29 µA at 22 µs whether the
-ceiling is 0.1 µs or none, and the delay at -40 C is 144.9, 145.4 and 145.7 ns at 0.5, 1
+ceiling is 0.1 µs or none, and the delay at -40 C is 144.5, 145.1 and 145.1 ns at 0.5, 1
 and 2 ns ceilings. A tt search now takes about a minute instead of 9 to 11.
