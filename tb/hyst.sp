@@ -26,7 +26,9 @@ xfix vdd 0 vins vrefs c4 c3 c2 c1 c0 ctm out hostrim_fixture
 * outside the band, and approaches in 40 us, since a fast 80 mV step makes
 * the output overshoot and flip early. A level dwells for more than twice
 * the delay at one step of overdrive. The trip lies between the level that
-* flipped and the one before, and a 0.2 mV staircase refines a 2 mV one.
+* flipped and the one before. Staircases of 0.2 and 0.02 mV refine a 2 mV
+* one, each starting two levels before the level that flipped, since a 0.2 mV
+* staircase alone read the hysteresis up to 0.17 mV off a dc sweep.
 *
 * Trip points are printed in V as VIN - VREF. hyst_mv is the code farthest
 * from 15 mV, the middle of the limits.
@@ -45,11 +47,24 @@ foreach code 0 16 31
   foreach dir 1 -1
     let first = -78m*$dir
     set first = $&first
-    set pitch = 2m
-    set levels = 79
-    set dwell = 3u
 
-    foreach stage coarse fine
+    foreach stage 1 2 3
+      if $stage = 1
+        set pitch = 2m
+        set levels = 79
+        set dwell = 3u
+      end
+      if $stage = 2
+        set pitch = 0.2m
+        set levels = 22
+        set dwell = 5u
+      end
+      if $stage = 3
+        set pitch = 0.02m
+        set levels = 30
+        set dwell = 8u
+      end
+
       * STAIRCASE
       let pw = vector(4*$levels + 4)
       let pw[1] = -80m*$dir
@@ -90,9 +105,6 @@ foreach code 0 16 31
       let first = $first + $dir*(flipped - 2)*$pitch
       set trip = $&trip
       set first = $&first
-      set pitch = 0.2m
-      set levels = 22
-      set dwell = 5u
     end
 
     if $dir > 0
