@@ -1,9 +1,10 @@
 .include hostrim_comp_sizes.spice
 .include hostrim_dac_unit.spice
 
-* DAC reference width, set with the sized pair's gm1 for a mid-scale LSB near
-* 1.07 mV at tt. The sizing deck scales it for every candidate in the same way.
-.param bias_w_dac=1.95
+* DAC mirror width, set with the sized pair's gm1 for a mid-scale LSB near
+* 1.07 mV at tt with the drawn core (1.03 mV on its schematic). The sizing deck
+* scales it for every candidate in the same way.
+.param bias_w_dac=3.07
 
 .subckt hostrim_bias VDD VSS VBP VBH IBN
 
@@ -37,10 +38,57 @@ xmsu pg su VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps
 xmibn IBN pg VDD VDD sky130_fd_pr__pfet_01v8 w={bias_w_ibn} l=4 ad={bias_w_ibn*0.29} as={bias_w_ibn*0.29} pd={2*bias_w_ibn+0.58} ps={2*bias_w_ibn+0.58}
 
 * DAC REFERENCE
+* The LSB is I_lsb / gm1. The core current follows the resistor fully and gm1
+* only partly, so I_lsb is the difference current of a scaled replica of the
+* pair driven by a fixed PTAT step instead. That current is gm times the step
+* whatever the tail current, the resistor corner or the pair's inversion level.
+
+* PTAT STEP
+* One diode against three in weak inversion gives n*UT*ln(3), about 43 mV at 27 C.
+xmsa gatea pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; about 0.3 uA, twin of xmpa
+xmsb gateb pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmda gatea gatea lift VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; wide, for weak inversion
+xmdb1 gateb gateb lift VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmdb2 gateb gateb lift VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmdb3 gateb gateb lift VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The poly string lifts the replica's gates by a PTAT voltage rather than a
+* VGS. Its tail then keeps saturation at ff and 125 C, where a diode here let
+* it fall into triode, and its drains keep theirs at ss and -40 C.
+xrl0 lift rl1 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+xrl1 rl1 rl2 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+xrl2 rl2 rl3 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+xrl3 rl3 rl4 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+xrl4 rl4 rl5 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+xrl5 rl5 rl6 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+xrl6 rl6 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=80
+
+* PAIR REPLICA
+* An eighth of M1, M2 and M5 at their current density. Each side is two fingers
+* of the drawn pair's finger width at four times its length, which tracks the
+* drawn pair's gm/I to within 0.5 % over process and temperature. With one
+* device of half the schematic's width, the drawn core's LSB read 4 % high.
+* The kit's models end at 20 um, so the tail's length is clamped.
+xmra1 loada gatea rtail VSS sky130_fd_pr__nfet_01v8 w={comp_w1/4} l={4*comp_l1} ad={comp_w1*0.0725} as={comp_w1*0.0725} pd={comp_w1/2+0.58} ps={comp_w1/2+0.58}
+xmra2 loada gatea rtail VSS sky130_fd_pr__nfet_01v8 w={comp_w1/4} l={4*comp_l1} ad={comp_w1*0.0725} as={comp_w1*0.0725} pd={comp_w1/2+0.58} ps={comp_w1/2+0.58}
+xmrb1 loadb gateb rtail VSS sky130_fd_pr__nfet_01v8 w={comp_w1/4} l={4*comp_l1} ad={comp_w1*0.0725} as={comp_w1*0.0725} pd={comp_w1/2+0.58} ps={comp_w1/2+0.58}
+xmrb2 loadb gateb rtail VSS sky130_fd_pr__nfet_01v8 w={comp_w1/4} l={4*comp_l1} ad={comp_w1*0.0725} as={comp_w1*0.0725} pd={comp_w1/2+0.58} ps={comp_w1/2+0.58}
+xmrt rtail IBN VSS VSS sky130_fd_pr__nfet_01v8 w={comp_w5/2} l={min(4*comp_l5,20)} ad={comp_w5*0.145} as={comp_w5*0.145} pd={comp_w5+0.58} ps={comp_w5+0.58}
+* Both drains sit one load VSG below VDD, as XA and XB do. With one drain on a
+* fixed diode instead, the LSB rose about 3.5 % from 1.62 to 1.98 V.
+xmla loada loada VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; near M3's current density
+xmlb loadb loadb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* DIFFERENCE CURRENT
+xmca diff loada VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcb copyb loadb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcn copyb copyb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcm diff copyb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnd diff diff VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; about 0.36 uA at tt
+
+* DAC DIODE
 * Eight DAC unit cells in parallel form the VBP diode, so the LSB is the
 * diode current over eight whatever the unit's own law.
-* At 12 um the LSB over gm1 moves 2 % from ss to ff; 8 um gave 12 % and 16 um -6 %.
-xmnp VBP nb VSS VSS sky130_fd_pr__nfet_01v8 w={bias_w_dac} l=12 ad={bias_w_dac*0.29} as={bias_w_dac*0.29} pd={2*bias_w_dac+0.58} ps={2*bias_w_dac+0.58}
+xmnp VBP diff VSS VSS sky130_fd_pr__nfet_01v8 w={bias_w_dac} l=20 ad={bias_w_dac*0.29} as={bias_w_dac*0.29} pd={2*bias_w_dac+0.58} ps={2*bias_w_dac+0.58}
 xu0 VDD VBP VSS VBP hostrim_dac_unit
 xu1 VDD VBP VSS VBP hostrim_dac_unit
 xu2 VDD VBP VSS VBP hostrim_dac_unit
