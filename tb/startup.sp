@@ -5,14 +5,26 @@ hostrim reference start-up on 1 us and 1 ms supply ramps
 
 .param vdd=1.8 vref=1.1
 vref vrefs 0 {vref}
-vin vins 0 {vref-0.04}
+
+* VIN of the fast copy sits 5 mV below the rising trip point, inside the
+* hysteresis band, where a false high during power-up latches and stays.
+* The slow copy's sits 40 mV below.
+vinf vinf 0 {vref-0.005}
+vins vins 0 {vref-0.04}
 
 * Two whole channels in their fixtures, so the reference sees its real
 * loads, each with its own supply ramp from 0 V. Code 16, normal mode.
 vfast vddf 0 pwl(0 0 1u {vdd})
-xfast vddf 0 vins vrefs vddf 0 0 0 0 0 outf hostrim_fixture
+xfast vddf 0 vinf vrefs vddf 0 0 0 0 0 outf hostrim_fixture
 vslow vdds 0 pwl(0 0 1m {vdd})
 xslow vdds 0 vins vrefs vdds 0 0 0 0 0 outs hostrim_fixture
+
+* STEP LIMIT
+* Breakpoints every 25 ns for the first 20 us. Inside the band, steps of
+* 0.2 us at the hold's release flipped the settled comparator of the fast
+* copy, which steps of 50 ns did not (doc/failures.md).
+vtick tick 0 pulse(0 1 0 10n 10n 15n 50n 400)
+rtick tick 0 1meg
 
 * The settling time of each copy is taken against the larger final current
 * of the two, so a reference that stays off sits outside the band to the
@@ -74,7 +86,7 @@ end
 print settle_fast_us settle_slow_us settle_us
 
 * OUTPUT HIGH DURING POWER-UP
-* VIN stays 40 mV below VREF, so OUT must stay low from VDD = 0.6 V on.
+* VIN stays below the trip point, so OUT must stay low from VDD = 0.6 V on.
 let dt = time[1,last] - time[0,last-1]
 let high_fast = (v(outf) gt v(vddf)/2) * (v(vddf) gt 0.6)
 let high_slow = (v(outs) gt v(vdds)/2) * (v(vdds) gt 0.6)

@@ -69,7 +69,8 @@ only from 60 µs on, so no row saw it. The buffer's first stage is now a NOR of 
 node. A gate capacitor to VDD keeps hold at the supply while the reference is off, a copy of
 M8 discharges it once IBN carries current, and the 0.8 pF delays the release by about 1 µs.
 The channel bench now counts from VDD = 0.6 V, and the startup bench prints how long OUT is
-high on its 1 µs and 1 ms ramps (row powerup_hold, 0.058 µs at tt without the hold, 0 with it).
+high on its 1 µs and 1 ms ramps (row powerup_hold, 0.058 µs at tt without the hold, 0 with it,
+both on the schematic core).
 
 ## Supply current that followed the time step
 In the iq bench at tt, after OUT rose, OUT sat a few mV above VDD and the supply current
@@ -83,3 +84,37 @@ for the last 180 µs of each search. Every bench now runs with Gear integration 
 configurations). With it OUT reads 1.800 V and the current 17.29 µA at 22 µs whether the
 ceiling is 0.1 µs or none, and the delay at -40 C is 144.5, 145.1 and 145.1 ns at 0.5, 1
 and 2 ns ceilings. A tt search now takes about a minute instead of 9 to 11.
+
+## Trim step at the passive crossings
+With ss transistors and res and cap low at 27 C, the largest trim step was 1.21 mV at
+1.62 V and 1.23 mV at 1.98 V, and with ff transistors and res and cap high the range was
+15.1 mV. The DAC's reference was a mirror of the core current, which goes as 1/R, while gm1
+follows the tail only partly in moderate inversion, so the two spreads did not cancel. The
+reference current is now the difference current of a small replica of the pair driven by a
+fixed PTAT step, which is gm1 times the step at any tail current, resistor or inversion
+level. Three versions of the replica were tried before it held:
+
+- a diode in place of the poly string under the replica's gates let its tail fall into
+  triode at ff and 125 C;
+- a fixed diode on one drain instead of two matched loads moved the LSB about 3.5 % from
+  1.62 to 1.98 V;
+- one device of half the pair's width read the drawn core's LSB 4 % high, because the drawn
+  pair's narrow fingers have a lower gm/I. The replica is now two fingers of the drawn
+  finger width at four times the length.
+
+signoff/hostrim_crossings.toml holds both crossings as rows in CI.
+
+## Power-up pulse hidden by the extracted core
+With the extracted core in place, the startup bench with VIN 40 mV below the trip point no
+longer showed the pulse without the hold, at any locked corner, so the planted fault on the
+hold passed. The pulse still matters most where it latches: with VIN inside the hysteresis
+band a false high switches the hysteresis current on and OUT stays high. The fast copy of
+the startup bench now has VIN 5 mV below the rising trip point. Without the hold its OUT
+stays high for 1999 µs of the 2 ms at tt, and with the hold it stays low at every corner.
+
+A first try put both copies inside the band, and the product then failed at ss_cold with OUT
+high for most of the run. The comparator had settled low and flipped at the hold's release,
+within one 0.17 µs step. Rerun with steps of 50 ns or less, the same circuit stayed low. Inside
+the band both states are stable, so a large step at a switching edge can cross from one to
+the other. The bench now forces breakpoints every 25 ns for the first 20 µs, which covers
+the fast copy's release, and keeps the slow copy 40 mV below the trip point.
