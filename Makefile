@@ -1,9 +1,9 @@
 PYTHON ?= python3
 SEED ?= 1
 
-.PHONY: all setup rtl netlists size size-check test signoff check clean
+.PHONY: all setup rtl netlists layout core-png size size-check test signoff check clean
 
-all: rtl netlists
+all: rtl netlists layout
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -21,6 +21,20 @@ netlists: ip/hostrim_dac.spice
 ip/hostrim_dac.spice: ip/hostrim_dac.py
 	$(PYTHON) ip/hostrim_dac.py
 
+# DRAWN CORE
+# The script reads its sizes from the netlists, so a resize redraws the core.
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
+
+layout: build/layout/hostrim_core.gds
+
+build/layout/hostrim_core.gds: layout/hostrim_core.py ip/hostrim_comp.spice ip/hostrim_comp_sizes.spice ip/hostrim_dac.spice ip/hostrim_dac_unit.spice
+	$(LAYOUT_PYTHON) layout/hostrim_core.py
+
+core-png: doc/hostrim_core.png
+
+doc/hostrim_core.png: layout/plot_core.py build/layout/hostrim_core.gds
+	$(LAYOUT_PYTHON) layout/plot_core.py
+
 # GENETIC SIZING
 # Outside CI. It records the run in runs/sizing/ and rewrites
 # ip/hostrim_comp_sizes.spice.
@@ -30,12 +44,70 @@ size: all
 size-check: all
 	$(PYTHON) -m sizing.run --check --workers 2
 
+# RECORDS OUTSIDE CI
+# Each target simulates into build/records/ on two workers and writes its
+# record under runs/. A missed limit is only written into the record, but a
+# run that prints no figure also fails the target.
+RECORDS = build/records
+SIM = signoff sim -j 2
+MISMATCH_SAMPLES ?= 200
+OUT = $(RECORDS)/$@
+STAMP = rm -rf $(OUT) && mkdir -p $(OUT) && git rev-parse --short HEAD > $(OUT)/commit && \
+	git status --porcelain --untracked-files=no > $(OUT)/changes
+
+.PHONY: crossings mismatch hyst-methods delay-search
+
+crossings: all
+	$(STAMP)
+	start=$$(date +%s); \
+	$(SIM) tb/records/crossings.toml startup trimdac hyst delay channel --corner ss_hot_1v62,ff_hot_1v62 --at temp=125 --at vdd=1.62 --out $(OUT)/hot_1v62; \
+	$(SIM) tb/records/crossings.toml startup trimdac hyst delay channel --corner ff_cold_1v98 --at temp=-40 --at vdd=1.98 --out $(OUT)/cold_1v98; \
+	$(SIM) tb/records/crossings.toml startup trimdac hyst delay channel --corner ss_rclow_1v62,ff_rchigh_1v62 --at vdd=1.62 --out $(OUT)/passives_1v62; \
+	$(SIM) tb/records/crossings.toml startup trimdac hyst delay channel --corner ss_rclow_1v98,ff_rchigh_1v98 --at vdd=1.98 --out $(OUT)/passives_1v98; \
+	echo $$(($$(date +%s) - start)) > $(OUT)/wall_s
+	$(PYTHON) tb/records/collect.py $@
+
+mismatch: all
+	$(STAMP)
+	start=$$(date +%s); \
+	$(SIM) tb/records/mismatch.toml offset trimdac_steps --corner tt --samples $(MISMATCH_SAMPLES) --out $(OUT)/samples; \
+	$(SIM) signoff/hostrim.toml trimdac --corner tt --at vdd=1.8 --out $(OUT)/nominal_bench; \
+	$(SIM) tb/records/mismatch.toml trimdac_steps --corner tt --samples 0 --out $(OUT)/nominal_copy; \
+	echo $$(($$(date +%s) - start)) > $(OUT)/wall_s
+	$(PYTHON) tb/records/collect.py $@
+
+hyst-methods: all
+	$(STAMP)
+	start=$$(date +%s); \
+	$(SIM) signoff/hostrim.toml hyst --corner ff_hot --at temp=125 --out $(OUT)/hyst; \
+	$(SIM) signoff/hostrim.toml trim --corner ff_hot --samples 2 --at temp=125 --at vdd=1.98 --out $(OUT)/trim; \
+	$(SIM) tb/records/hyst_methods.toml hyst_hold --corner ff_hot --out $(OUT)/hold; \
+	$(SIM) tb/records/hyst_methods.toml trim_methods --corner ff_hot --samples 2 --out $(OUT)/trim_methods; \
+	echo $$(($$(date +%s) - start)) > $(OUT)/wall_s
+	$(PYTHON) tb/records/collect.py $@
+
+# The second rerun of the search deck drops the estimated loads of the core,
+# which the schematic core no longer carries, to compare like with like.
+delay-search: all
+	$(STAMP)
+	start=$$(date +%s); \
+	$(SIM) signoff/hostrim.toml delay --corner ss_cold --at temp=-40 --out $(OUT)/delay; \
+	$(PYTHON) -m sizing.run --check --build $(OUT)/sizing > $(OUT)/search_deck.txt 2>&1; \
+	sed -e '/^cxa /d' -e '/^cxb /d' -e 's/^cco co 0 5f/cco co 0 2f/' sizing/comp_eval.sp > $(OUT)/comp_eval_bare.sp; \
+	$(PYTHON) -m sizing.run --check --deck $(OUT)/comp_eval_bare.sp --build $(OUT)/sizing_bare > $(OUT)/search_deck_bare.txt 2>&1; \
+	echo $$(($$(date +%s) - start)) > $(OUT)/wall_s
+	$(PYTHON) tb/records/collect.py $@
+
 # TESTS AND SIGN-OFF
 test: setup all
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs whole, even after one fails, and the target fails
+# if any of them did.
+CONFIGS = signoff/hostrim.toml signoff/hostrim_core.toml signoff/hostrim_crossings.toml
+
 signoff: setup all
-	signoff run signoff/hostrim.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 
