@@ -3,9 +3,11 @@ Design review
 
 Before any design work, concrete cases were worked through the plan by hand against the
 requirements, and each fault that could be shown was recorded with its failing case. A
-second reading of the plan added two cases (S1 and S2). The table keeps each failing case,
-its severity, the fix or the reason for none, and the test or run of this project that
-covers it.
+second reading of the plan added two cases (S1 and S2). The first release was then read
+netlist by netlist, with its own decks rerun at tt and at the crossings (R1 to R5), and the
+plan for the drawn core was read against the sign-off rules (P1 to P5). The table keeps each
+failing case, its severity, the fix or the reason for none, and the test or run of this
+project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -104,6 +106,93 @@ covers it.
      - IH and the tail from two resistor types that the corners move together. With
        opposite extremes, hysteresis at the end codes reaches 21 mV.
      - serious
-     - Both currents come from res_high_po. The VGS/R branch and the core's resistor are
-       the same type and width, so no sign-off corner can split them.
+     - Both currents come from res_high_po, 0.35 µm wide in the VGS/R branch and 0.69 µm
+       in the core. The kit's res corners move both widths by the same factor, so no
+       sign-off corner can split them (R5).
      - hostrim_bias netlist. Row hysteresis at every corner.
+   * - R1
+     - At 27 C with ss transistors and res and cap low, the largest trim step was 1.21 mV at
+       1.62 V and 1.23 mV at 1.98 V. With ff transistors and res and cap high the range was
+       15.11 and 15.28 mV. I_lsb followed the core current, which goes as 1/R, while gm1
+       follows the tail only partly in moderate inversion.
+     - serious
+     - The DAC's reference current is the difference current of a replica of the pair
+       (two fingers of the drawn finger width at four times the length, with an eighth of
+       the tail) driven by a PTAT step of n·UT·ln 3. That current is gm1 times the step
+       whatever the tail, the resistor or the inversion level, so the LSB is the step over
+       eight units of the diode.
+     - signoff/hostrim_crossings.toml in CI: rows trim_range and trim_step at ss with res and
+       cap low and at ff with res and cap high, 27 C, 1.62 and 1.98 V, on the extracted core
+       (runs/signoff). runs/crossings.
+   * - R2
+     - On a 10 µs supply ramp OUT was high for 0.2 µs at VDD near 1.3 V with VIN 40 mV
+       below the trip point, a false power-good. The reference starts abruptly there and
+       M7 turns on before the first stage has balanced.
+     - serious
+     - The buffer's first stage is a NOR with a hold node, held at VDD until a copy of M8
+       discharges it through 0.8 pF once IBN carries current.
+     - Bench channel counts wrong decisions from VDD = 0.6 V (rows function_tt, function,
+       2 without the hold at tt on the schematic core). Bench startup prints the time OUT
+       is high on a 1 µs ramp with VIN inside the hysteresis band and a 1 ms ramp with VIN
+       40 mV below (row powerup_hold of the project's own) and the planted fault hold_gate,
+       which holds OUT high for 1999 µs at tt with the extracted core.
+   * - R3
+     - After OUT rose, the supply current crept for 100 µs and followed the time-step
+       ceiling, with OUT a few mV above VDD and no capacitor to hold that charge.
+     - serious
+     - Trapezoidal ringing on OUT, a stiff node. Every bench runs with Gear integration,
+       set once in the configurations' [spice] options (doc/failures.md).
+     - runs/step_ceiling: iq gives 19.72 µA with no ceiling and with 0.1 µs, and delay
+       144.5, 145.1 and 145.1 ns at 0.5, 1 and 2 ns ceilings.
+   * - R4
+     - Each test-mode search at tt took 9 to 11 minutes, with 2.5 ns steps through 180 µs
+       of 1 µV ringing at VIN and IBN, and set the length of CI.
+     - minor
+     - The same ringing as R3, mended by Gear. The four searches of a corner run as
+       parallel processes, each in its own folder with one thread.
+     - Bench sar at tt ran in 77 s in all. CI's printed time.
+   * - R5
+     - S2 said that the VGS/R resistor and the core's resistor have the same width. They are
+       0.35 and 0.69 µm wide.
+     - minor
+     - S2 is corrected. The kit's res_high_po model scales the sheet resistance of body and
+       heads of every width by the same factor at a res corner (±12.5 %), so the two
+       resistors keep their ratio there and the width difference does not move the
+       hysteresis between the res corners. The widths differ only in the heads' share (0.9
+       and 1.1 %), the voltage coefficient and the random mismatch.
+     - Row hysteresis at ss_cold (res high) and ff_hot (res low), and the hysteresis bench
+       at the passive crossings in runs/crossings.
+   * - P1
+     - The core's configuration of kind analog, listing the other blocks with no layout,
+       would fail its row on every run.
+     - serious
+     - The core is listed alone there, and its bench brings the other blocks in from ip/
+       as plain subcircuits.
+     - The row trim_step of signoff/hostrim_core.toml in CI.
+   * - P2
+     - Once the core is extracted, a fault that patches only the DAC's schematic reaches no
+       simulation, and a layout fault with no build step never reaches the GDS.
+     - serious
+     - The DAC-weight patch changes the DAC generator, its output and the layout script
+       alike, with a build that remakes both. The layout fault rebuilds the layout.
+     - The faults check in CI (dac_weight, msb_drain).
+   * - P3
+     - A 1 ms supply ramp in the channel bench would run the controller in d_cosim past
+       the 1 ms where it fails.
+     - serious
+     - The slow ramp's power-up check is in the startup bench, which ramps whole channels
+       with TM low and no controller. The channel bench keeps its 10 µs ramp.
+     - Row powerup_hold on the startup bench. Rows function_tt and function.
+   * - P4
+     - With XA inside the extracted core, the model bench could not measure the DAC's bit
+       weights.
+     - serious
+     - XA is a labelled port of hostrim_core.
+     - The model bench of the third release. LVS of hostrim_core in CI.
+   * - P5
+     - Drawing the core while the repairs still move its sizes would break LVS again and
+       again.
+     - serious
+     - The repairs stayed out of the comparator and the DAC, whose netlists were frozen
+       before drawing. The layout script reads its sizes from ip/.
+     - LVS of hostrim_core in CI.
