@@ -110,7 +110,8 @@ def changed_netlists(folders):
 def provenance(target, build, workers="two workers"):
     folders = sorted((path for path in build.iterdir() if (path / "netlists").is_dir()),
                      key=lambda path: (path / "netlists").stat().st_mtime)
-    return [f"The record was made by `make {target}` on {commit_state(build)}.",
+    return [f"The record was made by `make {target}` on {commit_state(build)},",
+            "and this file was written from it by tb/records/collect.py.",
             f"The simulations took {wall(build)} of wall time on {workers}.",
             *changed_netlists(folders)]
 
