@@ -98,10 +98,11 @@ project that covers it.
        only in the configuration of kind models, on schematics. A routed core adding
        30 ns at XA and XB would pass unseen.
      - serious
-     - The drawn core's configuration of kind analog must run the trim and delay benches
-       on the whole channel with the extracted core in place, at the locked corners and
-       samples.
-     - Not built yet: listed in signoff/pending until the core is drawn.
+     - hostrim_core is drawn, and signoff/hostrim.toml and signoff/hostrim_crossings.toml
+       give it its layout, so every bench, trip_error and delay with their corners and
+       samples included, simulates the extracted core.
+     - Every row of signoff/hostrim.toml in CI (runs/signoff). DRC and LVS of the core in
+       signoff/hostrim_core.toml.
    * - S2
      - IH and the tail from two resistor types that the corners move together. With
        opposite extremes, hysteresis at the end codes reaches 21 mV.

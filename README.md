@@ -9,92 +9,148 @@ trim the rising trip point must stay within ±4 mV of VREF from -40 to 125 C and
 
 The comparator is a two-stage open-loop Miller OTA without a compensation capacitor. Its
 nfet_01v8 input pair is loaded by a low-threshold PMOS mirror. A 5-bit binary-weighted PMOS
-current DAC injects code × I_lsb into one load branch against a fixed 16 × I_lsb in the
-other, which moves the trip point by about 1.05 mV a code. A switched current source into the
-same node gives about 15 mV of hysteresis while OUT is high and test mode is off. A
-beta-multiplier reference with start-up biases everything. Its hysteresis branch mixes a
-VGS/R current with the PTAT core current, both from res_high_po, so the hysteresis stays flat
-over temperature. The comparator was sized by a genetic search over its widths, lengths and
-bias current (runs/sizing/record.md).
+current DAC injects code × I_lsb into one load branch (XA) against a fixed 16 × I_lsb in the
+other (XB), which moves the trip point by about 1.07 mV a code. A switched current source
+into XB gives about 15 mV of hysteresis while OUT is high and test mode is off. A
+beta-multiplier reference with start-up biases everything. The DAC's reference current is
+the difference current of a small replica of the input pair driven by a PTAT step, so the
+LSB follows gm1 over process, resistor spread and temperature. The hysteresis branch mixes
+a VGS/R current with the PTAT core current, both from res_high_po, so the hysteresis stays
+flat over temperature. The output buffer holds OUT low while the reference starts. The
+comparator was sized by a genetic search over its widths, lengths and bias current
+(runs/sizing/record.md).
 
 ```
                    hostrim_analog
    +---------------------------------------------------------+
-   |                                                         |
-VIN --> M1   hostrim_comp   M2 <-- VREF                      |
-   |    XA <-- IA --+                                        |
-   |    XB <-- IB --+-- hostrim_dac <-- VBP, D[4:0] <------------+
-   |    XB <-- IH ----- hostrim_hyst <-- VBH, OUT, TM        |   |
-   |    CO ----> hostrim_buf ----> OUT ----------------------+---|--> OUT
-   |    ^ IBN                                                |   |
-   |    hostrim_bias --> VBP, VBH, IBN                       |   |
+   |   hostrim_core (drawn)                                  |
+   |   +---------------------------------------+             |
+VIN -->|  M1   hostrim_comp   M2 <-- VREF      |             |
+   |   |  XA <-- IA --+                        |             |
+   |   |  XB <-- IB --+-- hostrim_dac <-- VBP, D[4:0] <----------+
+   |   +---------------------------------------+             |   |
+   |      XB <-- IH ----- hostrim_hyst <-- VBH, OUT, TM      |   |
+   |      CO ----> hostrim_buf (hold until IBN) ----> OUT ---+---|--> OUT
+   |      ^ IBN                                              |   |
+   |      hostrim_bias --> VBP, VBH, IBN                     |   |
    +---------------------------------------------------------+   |
                                                                  |
    TRIM[4:0], TM, TCK, OUT --> hostrim_tmc (SystemVerilog) --> D[4:0], TDO
 ```
 
+## Drawn core
+
+hostrim_core holds the comparator and the trim DAC in one cell of 8559.4 µm², drawn by
+layout/hostrim_core.py, which takes every device size from the netlists in ip/. The input
+pair is common-centroid (ABBA over BAAB) with dummies at both ends of each row, and the load
+mirror is laid out the same way. M5, M7 and M8 stand side by side in one orientation. The
+DAC's 31 switched and 16 held units form one array with dummy units at its edges, and each
+bit's units have their centroid at the array's centre. XA and XB rise to the array in two
+met4 trunks, symmetric about its centre, and run along it in met2 and met3 with no
+neighbour in their own metal. signoff/hostrim_core.toml runs the kit's KLayout DRC deck,
+Magic's full rules, LVS with netgen and a capacitance extraction, and all pass. With the
+extracted core, XA carries 31.3 fF and XB 28.7 fF.
+
+![hostrim_core](doc/hostrim_core.png)
+
+The picture is made by `make core-png` (layout/plot_core.py) from the GDS. It shows the
+wells, diffusion, poly and local interconnect, and of the metals only the two met4 trunks:
+the DAC array with its bit inverters at the top, then the load mirror and second stage in
+their n-well, the input pair, the tail and bias devices, and the IBN decoupling at the
+bottom.
+
 ## Results
 
-Every figure below comes from the recorded sign-off run in runs/signoff/ (`signoff run
-signoff/hostrim.toml`, which ended SIGNOFF OPEN). All are simulated on the schematic, with
-junction areas and estimated wire loads, and none comes from an extracted layout or from the
-model, neither of which exists yet. The worst value is over the three corners (tt; ss, 1.62 V,
--40 C; ff, 1.98 V, 125 C) and each row's own conditions and samples.
+Every figure below comes from the recorded sign-off runs in runs/signoff/, made with the
+extracted core in every bench and the reference, hysteresis source and buffer as
+schematics. The schematic column repeats signoff/hostrim.toml with the core's schematic in
+place of its layout (runs/signoff/schematic_core/). No figure comes from the model, which
+does not exist yet. The worst value is over the three corners (tt; ss, 1.62 V, -40 C; ff,
+1.98 V, 125 C) and each row's own conditions and samples.
 
-| Row | Limit | At tt | Worst | Status |
-|---|---|---|---|---|
-| Trip-point error after trim, 20 samples, -40 and 125 C, 1.62 and 1.98 V | ±4 mV | -0.54 to 0.90 mV | -0.82 to 0.90 mV | met |
-| Trim range at 27 C, smaller side | ≥ 15 mV | 16.23 mV | 16.23 mV | met |
-| Largest trim step at 27 C | ≤ 1.2 mV | 1.11 mV | 1.11 mV | met |
-| Delay at 10 mV overdrive | ≤ 300 ns | 162 ns | 165 ns (ss, -40 C) | met |
-| Hysteresis, codes 0, 16 and 31 | 10 to 20 mV | 14.2 to 14.6 mV | 13.4 to 15.4 mV | met |
-| Trip-point shift from 1.62 to 1.98 V | ≤ 2 mV | 0.00 mV | 0.02 mV | met |
-| Supply current | ≤ 40 µA | 19.6 µA | | met |
-| Test-mode search against the best code | ≤ 1 LSB | 0 | 0 | met |
-| Channel from power-up, wrong decisions | 0 | 0 | 0 | met |
-| Reference start-up after 90 % of the supply | ≤ 50 µs | 0.41 µs | 0.57 µs | met |
-| Model trip point against the transistors | ≤ 0.5 mV | | | not built |
-| Controller bench, reset test and flow | 0 failures, no negative slack | | | not built |
-| Untrimmed offset sigma (stretch), 20 samples | ≤ 4 mV | 0.83 mV | | met |
-| Delay (stretch) | ≤ 150 ns | 162 ns | 165 ns | missed |
+| Row | Limit | At tt | Worst, extracted core | Worst, schematic core | Status |
+|---|---|---|---|---|---|
+| Trip-point error after trim, 20 samples, -40 and 125 C, 1.62 and 1.98 V | ±4 mV | -1.10 to 1.06 mV | -1.12 to 1.10 mV | -1.12 to 0.74 mV | met |
+| Trim range at 27 C, smaller side | ≥ 15 mV | 16.05 mV | 15.86 mV (ff, 1.62 V) | 15.39 mV | met |
+| Largest trim step at 27 C | ≤ 1.2 mV | 1.09 mV | 1.11 mV (ss, 1.8 V) | 1.07 mV | met |
+| Delay at 10 mV overdrive | ≤ 300 ns | 178 ns | 184 ns (ff, 125 C) | 141 ns | met |
+| Hysteresis, codes 0, 16 and 31 | 10 to 20 mV | 14.9 mV | 14.2 to 15.9 mV | 13.4 to 15.6 mV | met |
+| Trip-point shift from 1.62 to 1.98 V | ≤ 2 mV | 0.00 mV | 0.02 mV | 0.02 mV | met |
+| Supply current | ≤ 40 µA | 23.4 µA | | 23.4 µA | met |
+| Test-mode search against the best code | ≤ 1 LSB | 0 | 1 (ff) | 1 | met |
+| Channel from power-up, wrong decisions | 0 | 0 | 0 | 0 | met |
+| Reference start-up after 90 % of the supply | ≤ 50 µs | 0.43 µs | 0.59 µs | 0.59 µs | met |
+| OUT high during power-up, the project's own row | 0 | 0 | 0 | 0 | met |
+| Model trip point against the transistors | ≤ 0.5 mV | | | | not built |
+| Controller bench, reset test and flow | 0 failures, no negative slack | | | | not built |
+| Untrimmed offset sigma (stretch), 20 samples | ≤ 4 mV | 1.26 mV | | 0.88 mV | met |
+| Delay (stretch) | ≤ 150 ns | 178 ns | 184 ns | 141 ns | missed |
 
 The trip-point resolution of the supply-shift bench is 0.02 mV.
+
+Two configurations of the project's own run beside the locked one. signoff/hostrim_core.toml
+holds trim_step on the extracted core alone, and signoff/hostrim_crossings.toml holds
+trim_range and trim_step at 27 C with the passives against the transistors, both in CI.
+
+| Configuration | Row | Limit | Worst | Where |
+|---|---|---|---|---|
+| hostrim_core | Largest trim step | ≤ 1.2 mV | 1.11 mV | ss_cold, 1.8 V |
+| hostrim_crossings | Trim range, smaller side | ≥ 15 mV | 15.91 mV | ff, res and cap high, 1.62 V |
+| hostrim_crossings | Largest trim step | ≤ 1.2 mV | 1.11 mV | ss, res and cap low, 1.98 V |
+
+The crossings of the specification's ranges, the 200-sample mismatch runs and the
+comparisons of DR1 and DR3 are recorded outside CI in runs/crossings/, runs/mismatch/,
+runs/hyst_methods/ and runs/delay_search/.
 
 ## Commands
 
 Two commands set up, build and check the project on a fresh machine. Both install the
-Python packages of requirements.txt, compile the controller for d_cosim and type out the
-generated netlists first.
+Python packages of requirements.txt, compile the controller for d_cosim, type out the
+generated netlists and draw the core first.
 
 | Command | What it does |
 |---|---|
-| `make signoff` | The main job: the whole sign-off run, `signoff run signoff/hostrim.toml`. |
-| `make check` | The tests: pytest on tests/, then the whole sign-off run. CI runs this. |
+| `make signoff` | The main job: `signoff run` on signoff/hostrim.toml, signoff/hostrim_core.toml and signoff/hostrim_crossings.toml, each whole. |
+| `make check` | The tests: pytest on tests/, then the same sign-off runs. CI runs this. |
 
-`make size` reruns the genetic search with its fixed seed (about 8 minutes on seven
-workers). It rewrites runs/sizing/ and ip/hostrim_comp_sizes.spice. The recorded search ran
-before the DAC reference's length and the hysteresis branch were last tuned. Neither acts in
-the search's test-mode runs, where the DAC is scaled to each candidate and the hysteresis
-is off, but the hysteresis branch's current is part of the supply current. So
-`make size-check`, which reruns the chosen sizes, reports that figure moved.
+Other targets, outside CI:
+
+| Command | What it does |
+|---|---|
+| `make layout` | Writes build/layout/hostrim_core.gds. |
+| `make core-png` | Redraws doc/hostrim_core.png from the GDS. |
+| `make crossings` | Each block's shortest bench at the crossings of the ranges, into runs/crossings/ (about 30 minutes on two workers). |
+| `make mismatch` | 200 samples of the untrimmed offset and of the trim steps at tt, into runs/mismatch/. |
+| `make hyst-methods` | Hysteresis and the trimmed trip point at ff_hot and 125 C by two methods, into runs/hyst_methods/. |
+| `make delay-search` | The delay bench at ss_cold against the sizing search's delay, into runs/delay_search/. |
+| `make size` | Reruns the genetic search with its fixed seed (about 8 minutes on seven workers), and rewrites runs/sizing/ and ip/hostrim_comp_sizes.spice. |
+
+The recorded search ran before the DAC reference and the hysteresis branch took their
+present form. Neither acts in the search's test-mode runs, where the DAC is scaled to each
+candidate and the hysteresis is off, but their currents are part of the supply current.
+So `make size-check`, which reruns the chosen sizes, reports that figure moved.
 
 The project needs these tools on the machine:
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF
   PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
   signoff/pending.
 - ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Yosys with read_slang.
+- Magic, netgen and the kit's KLayout decks, which signoff calls for DRC, LVS and
+  extraction.
 - The sky130A kit under $PDK_ROOT.
-- Python 3 with numpy and pytest (installed by the commands above).
+- Python 3 with numpy, pytest and the klayout module (installed by the commands above; the
+  layout targets use $PYTHON_EXE where it is set).
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| ip/ | One hand-written SPICE subcircuit a block, and the levels above (hostrim_channel, hostrim_analog). ip/hostrim_dac.spice is typed out by ip/hostrim_dac.py, and ip/hostrim_comp_sizes.spice by the sizing search. |
+| ip/ | One hand-written SPICE subcircuit a block, and the levels above (hostrim_core, hostrim_channel, hostrim_analog). ip/hostrim_dac.spice is typed out by ip/hostrim_dac.py, and ip/hostrim_comp_sizes.spice by the sizing search. |
+| layout/ | The core's layout script and the script of its picture. |
 | rtl/ | hostrim_tmc, the test-mode controller (doc/tmc.md). |
-| tb/ | ngspice testbenches, one per row family, and the fixture that drives the IP as it is used. |
+| tb/ | ngspice testbenches, one per row family, the fixture that drives the IP as it is used, and the record decks in tb/records/. |
 | sizing/ | The genetic sizing tool, its comparator deck and the Pelgrom run. |
-| signoff/ | The sign-off configuration, the locked limits and the pending list. |
+| signoff/ | The three sign-off configurations, the locked limits and the pending list. |
 | tests/ | pytest tests, the controller's Icarus bench, and the planted faults. |
-| runs/ | Recorded runs: the sizing search, the Pelgrom run and the attempts at unmet rows. |
-| doc/ | The design review table, the design failures met so far and the controller note. |
+| runs/ | Recorded runs: sign-off, sizing search, Pelgrom run, step ceilings, crossings, mismatch and the DR1 and DR3 comparisons. |
+| doc/ | The design review table, the design failures met so far, the controller note and the core's picture. |

@@ -1,0 +1,22 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Rising trip-point error after one trim at 27 C and 1.8 V, measured at -40 and 125 C, 1.62 and 1.98 V | at least -4, at most 4 | -1.12 | mV | tt temp=125 vdd=1.98 sample 2 | -1.12 | 0.74 | met on the schematic |
+| Trim range at 27 C: input offset moved from mid-scale to either end code, the smaller side | at least 15 | 15.39 | mV | ff_hot temp=27 vdd=1.62 | 15.39 | 15.69 | met on the schematic |
+| Trim step at 27 C: the largest input-offset step between adjacent codes | at most 1.2 | 1.07 | mV | ss_cold temp=27 vdd=1.98 | 1.03 | 1.07 | met on the schematic |
+| Propagation delay at 10 mV overdrive into a logic-gate load, the slower of rising and falling | at most 300 | 140.6 | ns | tt temp=-40 | 125.97 | 140.6 | met on the schematic |
+| Hysteresis: rising minus falling trip point | at least 10, at most 20 | 13.42 | mV | ss_cold temp=-40 | 13.42 | 15.58 | met on the schematic |
+| Trip-point shift as the supply moves from 1.62 to 1.98 V at one trim code, magnitude | at most 2 | 0.02 | mV | tt temp=-40 | 0 | 0.02 | met on the schematic |
+| Supply current, idle, the larger of output high and output low | at most 40 | 23.439 | uA | tt | 23.439 | 23.439 | met on the schematic |
+| Test-mode search with the controller in d_cosim: distance of its code from the best code, worst over the applied thresholds | at most 1 | 1 | LSB | ff_hot | 0 | 1 | met on the schematic |
+| Trip point of the real-number model against the transistors, worst over trim codes, magnitude | at most 0.5 |  | mV |  |  |  | not measured |
+| The whole channel, powered up from a supply ramp, follows its input across both trip points: wrong output decisions | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| The whole channel, powered up from a supply ramp, follows its input across both trip points: wrong output decisions | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Self-biased reference start-up: time from the supply reaching 90 % to the reference current within 5 % of its final value, slower of a fast and a slow supply ramp | at most 50 | 0.5906 | us | ss_cold | 0.2669 | 0.5906 | met on the schematic |
+| Self-checking bench of the test-mode controller around the channel's model: failed checks | at most 0 |  |  |  |  |  | not measured |
+| Reset test of the test-mode controller in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Test-mode controller through the kit's stock OpenROAD flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
+| Test-mode controller, worst setup slack over the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Test-mode controller, worst hold slack over the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Untrimmed input offset, sigma over mismatch samples at mid-scale code | at most 4 | 0.87911 | mV | tt, sigma of 20 samples | 0.87911 | 0.87911 | met on the schematic (stretch) |
+| Propagation delay at 10 mV overdrive, stretch | at most 150 | 140.6 | ns | tt temp=-40 | 125.97 | 140.6 | met on the schematic (stretch) |
+| OUT high while VIN is below the trip point, from VDD = 0.6 V on, summed over a 1 us and a 1 ms supply ramp | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic |
