@@ -87,7 +87,11 @@ hyst-methods: all
 	$(PYTHON) tb/records/collect.py $@
 
 # The second rerun of the search deck drops the estimated loads of the core,
-# which the schematic core no longer carries, to compare like with like.
+# which the schematic core no longer carries, to compare like with like. The
+# third puts the extracted core's totals on XA and XB in their place.
+XA_EXTRACTED = 31.3f
+XB_EXTRACTED = 28.7f
+
 delay-search: all
 	$(STAMP)
 	start=$$(date +%s); \
@@ -95,6 +99,8 @@ delay-search: all
 	$(PYTHON) -m sizing.run --check --build $(OUT)/sizing > $(OUT)/search_deck.txt 2>&1; \
 	sed -e '/^cxa /d' -e '/^cxb /d' -e 's/^cco co 0 5f/cco co 0 2f/' sizing/comp_eval.sp > $(OUT)/comp_eval_bare.sp; \
 	$(PYTHON) -m sizing.run --check --deck $(OUT)/comp_eval_bare.sp --build $(OUT)/sizing_bare > $(OUT)/search_deck_bare.txt 2>&1; \
+	sed -e 's/^cxa xa 0 18f/cxa xa 0 $(XA_EXTRACTED)/' -e 's/^cxb xb 0 14f/cxb xb 0 $(XB_EXTRACTED)/' -e 's/^cco co 0 5f/cco co 0 2f/' sizing/comp_eval.sp > $(OUT)/comp_eval_extracted.sp; \
+	$(PYTHON) -m sizing.run --check --deck $(OUT)/comp_eval_extracted.sp --build $(OUT)/sizing_extracted > $(OUT)/search_deck_extracted.txt 2>&1; \
 	echo $$(($$(date +%s) - start)) > $(OUT)/wall_s
 	$(PYTHON) tb/records/collect.py $@
 

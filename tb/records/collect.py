@@ -524,6 +524,7 @@ def delay_search():
     recorded = json.loads((ROOT / "runs/sizing/record.json").read_text())["chosen"]["figures"]["ss_cold"]
     today = search_table(build / "search_deck.txt")
     bare = search_table(build / "search_deck_bare.txt")
+    extracted = search_table(build / "search_deck_extracted.txt")
 
     def deck(found, figure):
         return found.get(figure, {}).get("ss_cold")
@@ -540,18 +541,18 @@ def delay_search():
             ("Slower edge", "tpd_ns", None, search_worst)):
         value = printed.get(bench_figure)
         if figure is None:
-            now_today, now_bare = slower(today), slower(bare)
+            decks = [slower(today), slower(bare), slower(extracted)]
         else:
-            now_today, now_bare = deck(today, figure), deck(bare, figure)
+            decks = [deck(today, figure), deck(bare, figure), deck(extracted, figure)]
         if value is None:
             problems.append(f"the delay bench printed no {bench_figure}")
-            rows.append([label, fmt(search, 1), "", fmt(now_today, 1), fmt(now_bare, 1), "", "no figure", ""])
+            rows.append([label, fmt(search, 1), "", *(fmt(now, 1) for now in decks), "", "no figure", ""])
             continue
         ratio = value / search - 1
         state = "within 10 %" if abs(ratio) <= DELAY_AGREEMENT else "outside 10 %"
-        against_bare = "" if now_bare is None else f"{100 * (value / now_bare - 1):+.1f} %"
-        rows.append([label, fmt(search, 1), fmt(value, 1), fmt(now_today, 1), fmt(now_bare, 1),
-                     f"{100 * ratio:+.1f} %", state, against_bare])
+        against = "" if decks[2] is None else f"{100 * (value / decks[2] - 1):+.1f} %"
+        rows.append([label, fmt(search, 1), fmt(value, 1), *(fmt(now, 1) for now in decks),
+                     f"{100 * ratio:+.1f} %", state, against])
     bare_deck = build / "comp_eval_bare.sp"
     if not bare_deck.is_file() or re.search(r"(?m)^cx[ab]\s", bare_deck.read_text()):
         problems.append("the search deck's copy still holds the loads on XA and XB")
@@ -559,6 +560,8 @@ def delay_search():
         problems.append("the search deck's rerun printed no figures")
     if not bare:
         problems.append("the search deck without the core's wire loads printed no figures")
+    if not extracted:
+        problems.append("the search deck with the extracted loads printed no figures")
 
     if "extracted" in netlists([folder]):
         loads = ["- The search deck carries estimated wire loads on XA (18 fF) and XB (14 fF) and 5 fF",
@@ -586,19 +589,20 @@ def delay_search():
         "- The search scales the DAC to each candidate and wires its own logic-gate load of the same",
         "  sizes as the kit's inverter.",
         "",
-        "Two reruns of the search deck separate the change of the circuit since the search from",
+        "Three reruns of the search deck separate the change of the circuit since the search from",
         "the difference of the decks. `python3 -m sizing.run --check` reruns the recorded sizes on",
-        "today's netlists, and the same with a copy of the deck without the XA and XB loads and",
-        "with 2 fF on CO. Delays are in ns. The 10 % is judged between the bench and the record,",
-        "and the last column sets the bench against the deck without the core's loads.",
+        "today's netlists, then on a copy of the deck without the XA and XB loads and with 2 fF on",
+        "CO, and then on a copy with the extracted core's totals on XA (31.3 fF) and XB (28.7 fF)",
+        "and 2 fF on CO. Delays are in ns. The 10 % is judged between the bench and the record,",
+        "and the last column sets the bench against the deck with the extracted loads.",
         "",
         *provenance("delay-search", build, "one worker"),
         "",
         "## Results",
         "",
         table(["Edge", "Search, recorded", "Delay bench", "Search deck today",
-               "Search deck, no core loads", "Bench against record", "Status",
-               "Bench against the deck with no core loads"], rows),
+               "Search deck, no core loads", "Search deck, extracted loads", "Bench against record",
+               "Status", "Bench against the deck with extracted loads"], rows),
         "",
     ]
     if problems:
