@@ -74,7 +74,8 @@ else
   let k = 0
   while k < 5
     let inside = (at ge window_start[k]) * (at lt window_stop[k])
-    let edges = mean(changes * inside) * length(changes)
+    * The mean times the length is a count only to rounding, so round it.
+    let edges = floor(mean(changes * inside) * length(changes) + 0.5)
     let wrong = wrong + abs(edges - window_edges[k])
     let sample = (at ge window_stop[k] - 2u) * (at lt window_stop[k] - 1u)
     let level = mean(high[1,points-1] * sample) / mean(sample)
