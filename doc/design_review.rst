@@ -22,10 +22,12 @@ project that covers it.
      - A ramp of 1 mV/µs lags the trip point by 0.4 to 2 mV, so hysteresis at ff and
        125 C reads over 20 mV and the trip error budget is exceeded.
      - blocking
-     - Trip points come from DC sweeps (0.02 to 0.05 mV near the trip) on the right
-       branch, never from a fast ramp.
-     - Benches trim, trimdac, hyst, psr and offset. The two-method comparison at ff_hot
-       is not run yet (pending).
+     - Trip points come from settled levels of a transient staircase (2, 0.2 and 0.02 mV)
+       in normal mode and from dc sweeps in test mode, never from a fast ramp.
+     - Benches trim, trimdac, hyst, psr and offset. runs/hyst_methods: at ff_hot and
+       125 C the staircase and a held dc sweep agree within 0.011 mV on hysteresis and
+       both trip points at codes 0, 16 and 31, and the trimmed trip point by staircase and
+       by test-mode sweep within 0.009 mV on two samples.
    * - DR2
      - The atanh law makes the end step the mid-scale LSB over 1 - x². A 1.15 mV
        mid-scale LSB gives 1.21 to 1.24 mV at the ends.
@@ -38,8 +40,11 @@ project that covers it.
      - blocking
      - hostrim_bias delivers IBN into M8. The search simulates the reference as
        transistors and sets IBIAS through its output device's width.
-     - sizing/comp_eval.sp. The delay bench at ss_cold against the recorded search
-       delay (pending).
+     - sizing/comp_eval.sp. runs/delay_search: with the extracted core the delay bench at
+       ss_cold is 21 % slower than the search's recorded delay (182.6 against 150.9 ns),
+       outside the 10 % asked. The search deck's estimated loads on XA and XB (18 and
+       14 fF) are below the extracted 31.3 and 28.7 fF. With those in the deck, its falling
+       edge at code 31 is within 2.1 % of the bench. Listed in signoff/pending.
    * - DR4
      - A hysteresis enable taken from CO would switch IH on while OUT is low and make the
        channel oscillate in the band.
@@ -73,14 +78,18 @@ project that covers it.
      - serious
      - Untrimmed sigma held at 1.2 mV or less. The sizing cost's offset penalty is
        feasible at 1.0 mV, with coefficients from a recorded mismatch run.
-     - Bench trim (row trip_error). The 200-sample offset run is not made yet (pending).
+     - Bench trim (row trip_error). runs/mismatch: over 200 samples at tt with the
+       extracted core, sigma 1.119 mV and worst sample 3.31 mV, within the budget.
    * - DR9
      - The 15 to 16 step swaps 15 units for 16, so its sigma is the unit's times the root
        of 31, which trim_step without mismatch cannot see.
      - serious
      - Quantisation budgeted with the MSB step's sigma at 6 % of an LSB or less, from long
        DAC units at low gm/I.
-     - The 200-sample trimdac run is not made yet (pending). Row trip_error.
+     - Row trip_error. runs/mismatch: over 200 samples at tt with the extracted core, the
+       15 to 16 step has a sigma of 0.103 mV against the budget's 0.065 mV, and the
+       largest step exceeds 1.2 mV in 34 samples (worst 1.343 mV). The unit would need
+       about 2.5 times its area. Listed in signoff/pending.
    * - DR10
      - On a 1 ms ramp the reference is settled before VDD reaches 90 %, and a reference
        stuck at zero settles to its leakage and passes.
