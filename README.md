@@ -82,11 +82,13 @@ does not exist yet. The worst value is over the three corners (tt; ss, 1.62 V, -
 | Reference start-up after 90 % of the supply | ≤ 50 µs | 0.43 µs | 0.59 µs | 0.59 µs | met |
 | OUT high during power-up, the project's own row | 0 | 0 | 0 | 0 | met |
 | Model trip point against the transistors | ≤ 0.5 mV | | | | not built |
-| Controller bench, reset test and flow | 0 failures, no negative slack | | | | not built |
+| Controller through the OpenROAD flow: violations, worst setup and hold slack (slow and fast, 5 % derate) | 0, ≥ 0 ns, ≥ 0 ns | 0, 9.28 ns, 0.14 ns | | | met |
+| Controller bench and reset test | 0 failures, 0 unknown outputs | | | | not built |
 | Untrimmed offset sigma (stretch), 20 samples | ≤ 4 mV | 1.26 mV | | 0.88 mV | met |
 | Delay (stretch) | ≤ 150 ns | 178 ns | 184 ns | 141 ns | missed |
 
-The trip-point resolution of the supply-shift bench is 0.02 mV.
+The trip-point resolution of the supply-shift bench is 0.02 mV. The flow's figures come from
+`signoff sim signoff/hostrim.toml flow` (flow/run.sh), which has no analog corner.
 
 Two configurations of the project's own run beside the locked one. signoff/hostrim_core.toml
 holds trim_step on the extracted core alone, and signoff/hostrim_crossings.toml holds
