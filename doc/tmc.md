@@ -132,3 +132,18 @@ The bench fails, as it should, on copies of the controller that decide one cycle
 use one flop on OUT or on TM, invert the keep rule, shift ones into TDO or select D by
 the synchronised reset instead of TM. It also fails when the comparator model is made
 slower than W − 2 cycles.
+
+Two more checks run in sign-off as the logic bench (tb/logic/run.sh, rows logic_bench and
+logic_reset), with the real-number model of the channel (rtl/hostrim_model.sv with its
+typical parameters) in place of the behavioural comparator.
+
+- tb/logic/tb_logic.sv takes the model's trip points from the model itself and runs
+  searches halfway between every pair of trip points, 0.1 and 0.25 mV either side of
+  them, beyond both ends, with VIN moved just before and after each capture edge, with TM
+  dropped and raised again in every phase, and normal mode with TRIM changing. It checks D
+  and TDO in every cycle against the cycle table and the found code against the model's
+  best code, and prints the failed checks.
+- tb/logic/tb_reset.sv powers up with every register unknown and lets TM fall once in
+  every cycle from 0 to 328. It prints how many times D or TDO was seen unknown.
+
+The planted fault tmc_keep inverts the keep rule in a copy and must fail logic_bench.
