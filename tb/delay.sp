@@ -116,6 +116,11 @@ foreach code 0 16 31
     let pw[4] = 210n
     let pw[5] = final
     alter @vin[pwl] = pw
+
+    * The operating point takes the source's dc value, not the waveform's
+    * first level, so the channel would start balanced at VIN = VREF.
+    set level = $&start
+    alter vin dc = $level
     tran 0.1n 2u 0 1n
 
     let outn = v(out)/v(vdd)
