@@ -55,7 +55,7 @@ OUT = $(RECORDS)/$@
 STAMP = rm -rf $(OUT) && mkdir -p $(OUT) && git rev-parse --short HEAD > $(OUT)/commit && \
 	git status --porcelain --untracked-files=no > $(OUT)/changes
 
-.PHONY: crossings mismatch hyst-methods delay-search
+.PHONY: crossings mismatch hyst-methods delay-search linearity
 
 crossings: all
 	$(STAMP)
@@ -103,6 +103,15 @@ delay-search: all
 	$(PYTHON) -m sizing.run --check --deck $(OUT)/comp_eval_extracted.sp --build $(OUT)/sizing_extracted > $(OUT)/search_deck_extracted.txt 2>&1; \
 	echo $$(($$(date +%s) - start)) > $(OUT)/wall_s
 	$(PYTHON) tb/records/collect.py $@
+
+# The model bench leaves each corner's parameters and channel trip points in
+# its run folder, and the script runs the model at all 32 codes from them.
+linearity: all
+	$(STAMP)
+	start=$$(date +%s); \
+	$(SIM) signoff/hostrim.toml model --out $(OUT)/sim; \
+	echo $$(($$(date +%s) - start)) > $(OUT)/wall_s
+	$(PYTHON) tb/records/linearity.py
 
 # TESTS AND SIGN-OFF
 test: setup all
