@@ -64,8 +64,8 @@ bottom.
 Every figure below comes from the recorded sign-off runs in runs/signoff/, made with the
 extracted core in every bench and the reference, hysteresis source and buffer as
 schematics. The schematic column repeats signoff/hostrim.toml with the core's schematic in
-place of its layout (runs/signoff/schematic_core/). No figure comes from the model, which
-does not exist yet. The worst value is over the three corners (tt; ss, 1.62 V, -40 C; ff,
+place of its layout (runs/signoff/schematic_core/). The model row compares the real-number
+model with the extracted channel (runs/model/). The worst value is over the three corners (tt; ss, 1.62 V, -40 C; ff,
 1.98 V, 125 C) and each row's own conditions and samples.
 
 | Row | Limit | At tt | Worst, extracted core | Worst, schematic core | Status |
@@ -81,14 +81,14 @@ does not exist yet. The worst value is over the three corners (tt; ss, 1.62 V, -
 | Channel from power-up, wrong decisions | 0 | 0 | 0 | 0 | met |
 | Reference start-up after 90 % of the supply | ≤ 50 µs | 0.43 µs | 0.59 µs | 0.59 µs | met |
 | OUT high during power-up, the project's own row | 0 | 0 | 0 | 0 | met |
-| Model trip point against the transistors | ≤ 0.5 mV | | | | not built |
+| Model trip point against the transistors, codes 0, 4, ..., 28 and 31 | ≤ 0.5 mV | 0.010 mV | 0.013 mV (ff) | | met |
 | Controller through the OpenROAD flow: violations, worst setup and hold slack (slow and fast, 5 % derate) | 0, ≥ 0 ns, ≥ 0 ns | 0, 9.28 ns, 0.14 ns | | | met |
-| Controller bench and reset test | 0 failures, 0 unknown outputs | | | | not built |
+| Controller bench around the model, and reset test | 0 failures, 0 unknown outputs | 0, 0 | | | met |
 | Untrimmed offset sigma (stretch), 20 samples | ≤ 4 mV | 1.26 mV | | 0.88 mV | met |
 | Delay (stretch) | ≤ 150 ns | 178 ns | 184 ns | 141 ns | missed |
 
-The trip-point resolution of the supply-shift bench is 0.02 mV. The flow's figures come from
-`signoff sim signoff/hostrim.toml flow` (flow/run.sh), which has no analog corner.
+The trip-point resolution of the supply-shift bench is 0.02 mV. The flow and the logic bench
+have no analog corner. The datasheet is doc/datasheet.md.
 
 Two configurations of the project's own run beside the locked one. signoff/hostrim_core.toml
 holds trim_step on the extracted core alone, and signoff/hostrim_crossings.toml holds
@@ -102,7 +102,7 @@ trim_range and trim_step at 27 C with the passives against the transistors, both
 
 The crossings of the specification's ranges, the 200-sample mismatch runs and the
 comparisons of DR1 and DR3 are recorded outside CI in runs/crossings/, runs/mismatch/,
-runs/hyst_methods/ and runs/delay_search/.
+runs/hyst_methods/ and runs/delay_search/, and the model's linearity in runs/model/.
 
 ## Commands
 
@@ -125,6 +125,7 @@ Other targets, outside CI:
 | `make mismatch` | 200 samples of the untrimmed offset and of the trim steps at tt, into runs/mismatch/. |
 | `make hyst-methods` | Hysteresis and the trimmed trip point at ff_hot and 125 C by two methods, into runs/hyst_methods/. |
 | `make delay-search` | The delay bench at ss_cold against the sizing search's delay, into runs/delay_search/. |
+| `make linearity` | The model's 32 trip points with DNL and INL at each corner, beside the transistors' at nine codes, into runs/model/. |
 | `make size` | Reruns the genetic search with its fixed seed (about 8 minutes on seven workers), and rewrites runs/sizing/ and ip/hostrim_comp_sizes.spice. |
 
 The recorded search ran before the DAC reference and the hysteresis branch took their
@@ -136,7 +137,8 @@ The project needs these tools on the machine:
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF
   PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
   signoff/pending.
-- ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Yosys with read_slang.
+- ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Yosys with read_slang, and
+  OpenROAD with the stock flow in $FLOW_HOME.
 - Magic, netgen and the kit's KLayout decks, which signoff calls for DRC, LVS and
   extraction.
 - The sky130A kit under $PDK_ROOT.
@@ -149,10 +151,11 @@ The project needs these tools on the machine:
 |---|---|
 | ip/ | One hand-written SPICE subcircuit a block, and the levels above (hostrim_core, hostrim_channel, hostrim_analog). ip/hostrim_dac.spice is typed out by ip/hostrim_dac.py, and ip/hostrim_comp_sizes.spice by the sizing search. |
 | layout/ | The core's layout script and the script of its picture. |
-| rtl/ | hostrim_tmc, the test-mode controller (doc/tmc.md). |
-| tb/ | ngspice testbenches, one per row family, the fixture that drives the IP as it is used, and the record decks in tb/records/. |
+| rtl/ | hostrim_tmc, the test-mode controller (doc/tmc.md), and hostrim_model, the real-number model with its generated typical parameters. |
+| flow/ | The controller's configuration, constraints and run script for the stock OpenROAD flow. |
+| tb/ | ngspice testbenches, one per row family, the fixture that drives the IP as it is used, the model bench (tb/model.py), the logic bench (tb/logic/) and the record decks in tb/records/. |
 | sizing/ | The genetic sizing tool, its comparator deck and the Pelgrom run. |
 | signoff/ | The three sign-off configurations, the locked limits and the pending list. |
 | tests/ | pytest tests, the controller's Icarus bench, and the planted faults. |
-| runs/ | Recorded runs: sign-off, sizing search, Pelgrom run, step ceilings, crossings, mismatch and the DR1 and DR3 comparisons. |
-| doc/ | The design review table, the design failures met so far, the controller note and the core's picture. |
+| runs/ | Recorded runs: sign-off, sizing search, Pelgrom run, step ceilings, crossings, mismatch, the DR1 and DR3 comparisons and the model's linearity. |
+| doc/ | The datasheet, the design review table, the design failures met so far, the controller note and the core's picture. |

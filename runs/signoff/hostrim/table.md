@@ -8,15 +8,15 @@
 | Trip-point shift as the supply moves from 1.62 to 1.98 V at one trim code, magnitude | at most 2 | 0.02 | mV | ss_cold temp=125 | 0 | 0.02 | met on the schematic |
 | Supply current, idle, the larger of output high and output low | at most 40 | 23.428 | uA | tt | 23.428 | 23.428 | met on the schematic |
 | Test-mode search with the controller in d_cosim: distance of its code from the best code, worst over the applied thresholds | at most 1 | 1 | LSB | ff_hot | 0 | 1 | met on the schematic |
-| Trip point of the real-number model against the transistors, worst over trim codes, magnitude | at most 0.5 |  | mV |  |  |  | not measured |
+| Trip point of the real-number model against the transistors, worst over trim codes, magnitude | at most 0.5 | 0.013 | mV | ff_hot | 0.008 | 0.013 | met on the schematic |
 | The whole channel, powered up from a supply ramp, follows its input across both trip points: wrong output decisions | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | The whole channel, powered up from a supply ramp, follows its input across both trip points: wrong output decisions | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Self-biased reference start-up: time from the supply reaching 90 % to the reference current within 5 % of its final value, slower of a fast and a slow supply ramp | at most 50 | 0.5906 | us | ss_cold | 0.26717 | 0.5906 | met on the schematic |
-| Self-checking bench of the test-mode controller around the channel's model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Reset test of the test-mode controller in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Test-mode controller through the kit's stock OpenROAD flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
-| Test-mode controller, worst setup slack over the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Test-mode controller, worst hold slack over the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Self-checking bench of the test-mode controller around the channel's model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Reset test of the test-mode controller in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Test-mode controller through the kit's stock OpenROAD flow: routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Test-mode controller, worst setup slack over the slow and fast corners with a 5 % derate | at least 0 | 9.28 | ns | tt | 9.28 | 9.28 | met |
+| Test-mode controller, worst hold slack over the slow and fast corners with a 5 % derate | at least 0 | 0.14 | ns | tt | 0.14 | 0.14 | met |
 | Untrimmed input offset, sigma over mismatch samples at mid-scale code | at most 4 | 1.2633 | mV | tt, sigma of 20 samples | 1.2633 | 1.2633 | met on the schematic (stretch) |
 | Propagation delay at 10 mV overdrive, stretch | at most 150 | 183.69 | ns | ff_hot temp=125 | 154.94 | 183.69 | missed on the schematic (stretch) |
 | OUT high while VIN is below the trip point, from VDD = 0.6 V on, summed over a 1 us and a 1 ms supply ramp | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic |
