@@ -5,7 +5,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,7 +15,6 @@ MODEL = ROOT / "rtl" / "hostrim_model.sv"
 TESTBENCH = TEMPLATES / "hostrim_model_tb.sv"
 TYPICAL = ROOT / "rtl" / "hostrim_model_tt.svh"
 PARAMETERS = "hostrim_model_params.svh"
-HANG_SECONDS = 3600  # a guard against a hung simulator, not a measurement limit
 
 COMPARED = [0, 4, 8, 12, 16, 20, 24, 28, 31]
 EDGE_CODES = [0, 16, 31]
@@ -29,52 +27,14 @@ HALF_SCALE = 16
 WINDOW = 0.064  # the decks' bisection window either side of VREF, V
 OVERDRIVES_MV = (10, 1)
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class ModelError(Exception):
-    """A run that cannot give a figure."""
-
-
-def read_values(text, names):
-    """The values printed as 'name = number' for each name; any missing, repeated or garbled one fails."""
-    found = {}
-    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S*)", text):
-        if name in names:
-            if name in found:
-                raise ModelError(f"{name} was printed twice")
-            if not re.fullmatch(NUMBER, value) or not math.isfinite(float(value)):
-                raise ModelError(f"{name} = {value!r} is not a number")
-            found[name] = float(value)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ModelError(f"no value for {', '.join(missing)}")
-    return found
-
-
-def run(command, folder, what):
-    try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, errors="replace",
-                              timeout=HANG_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"{what} hung in {folder}") from None
-    except FileNotFoundError:
-        raise ModelError(f"{command[0]} is not installed") from None
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    return done
+# The benches' shared deck runner lies beside this script, which signoff and
+# the linearity record load by path.
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from decks import BenchError as ModelError, read_values, run, simulate as simulate_deck  # noqa: E402
 
 
 def simulate(template, folder, replacements, names):
-    folder.mkdir(parents=True, exist_ok=True)
-    text = (TEMPLATES / template).read_text()
-    for key, value in replacements.items():
-        text = text.replace(f"@{key}@", str(value))
-    (folder / "deck.sp").write_text(text)
-    done = run(["ngspice", "-b", "deck.sp"], folder, "ngspice")
-    errors = [line for line in done.stdout.splitlines() if re.match(r"\s*(Error|Fatal)", line) or "aborted" in line]
-    if done.returncode != 0 or errors:
-        raise ModelError(f"ngspice failed in {folder}: {errors[:1] or done.returncode}")
-    return read_values(done.stdout, names)
+    return simulate_deck(TEMPLATES / template, folder, replacements, names)
 
 
 # PAIR LAW

@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
 """Sar bench: the test-mode search in d_cosim against the best code on the same transistors."""
 
-import math
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,29 +10,11 @@ ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = Path(__file__).resolve().parent / "sar"
 CODES = 32
 NOMINAL_LSB = 1.05e-3  # the tester's LSB, V
-HANG_SECONDS = 3600  # a guard against a hung simulator, not a measurement limit
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class SarError(Exception):
-    """A run that cannot give a figure."""
-
-
-def read_values(text, names):
-    """The values printed as 'name = number' for each name; any missing, repeated or garbled one fails."""
-    found = {}
-    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S*)", text):
-        if name in names:
-            if name in found:
-                raise SarError(f"{name} was printed twice")
-            if not re.fullmatch(NUMBER, value) or not math.isfinite(float(value)):
-                raise SarError(f"{name} = {value!r} is not a number")
-            found[name] = float(value)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SarError(f"no value for {', '.join(missing)}")
-    return found
+# The benches' shared deck runner lies beside this script, which signoff and
+# the tests load by path.
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from decks import BenchError as SarError, read_values, simulate as simulate_deck  # noqa: E402
 
 
 def thresholds(trips):
@@ -63,21 +42,7 @@ def code_error(found, best):
 
 
 def simulate(template, folder, replacements, names):
-    folder.mkdir(parents=True, exist_ok=True)
-    text = (TEMPLATES / template).read_text()
-    for key, value in replacements.items():
-        text = text.replace(f"@{key}@", str(value))
-    (folder / "deck.sp").write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              errors="replace", timeout=HANG_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise SarError(f"ngspice hung in {folder}") from None
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in done.stdout.splitlines() if re.match(r"\s*(Error|Fatal)", line) or "aborted" in line]
-    if done.returncode != 0 or errors:
-        raise SarError(f"ngspice failed in {folder}: {errors[:1] or done.returncode}")
-    return read_values(done.stdout, names)
+    return simulate_deck(TEMPLATES / template, folder, replacements, names)
 
 
 def search(folder, common, program, index, threshold):
