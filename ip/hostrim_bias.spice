@@ -45,8 +45,8 @@ xmibn IBN pg VDD VDD sky130_fd_pr__pfet_01v8 w={bias_w_ibn} l=4 ad={bias_w_ibn*0
 
 * PTAT STEP
 * One diode against three in weak inversion gives n*UT*ln(3), about 43 mV at 27 C.
-xmsa gatea pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; about 0.3 uA, twin of xmpa
-xmsb gateb pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsa gatea pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; half the width of xmp2, about 0.5 uA at tt
+xmsb gateb pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; twin of xmsa
 xmda gatea gatea lift VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; wide, for weak inversion
 xmdb1 gateb gateb lift VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmdb2 gateb gateb lift VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -76,18 +76,19 @@ xmrt rtail IBN VSS VSS sky130_fd_pr__nfet_01v8 w={comp_w5/2} l={min(4*comp_l5,20
 * Both drains sit one load VSG below VDD, as XA and XB do. With one drain on a
 * fixed diode instead, the LSB rose about 3.5 % from 1.62 to 1.98 V.
 xmla loada loada VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; near M3's current density
-xmlb loadb loadb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmlb loadb loadb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; twin of xmla
 
 * DIFFERENCE CURRENT
-xmca diff loada VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmca diff loada VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 1:1 copies of the loads
 xmcb copyb loadb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmcn copyb copyb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn copyb copyb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; long, since 1 % of copy error is 1.5 % of the difference
 xmcm diff copyb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnd diff diff VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; about 0.36 uA at tt
 
 * DAC DIODE
 * Eight DAC unit cells in parallel form the VBP diode, so the LSB is the
-* diode current over eight whatever the unit's own law.
+* diode current over eight whatever the unit's own law. xmnp has xmnd's
+* length, so the two mirror alike at every corner.
 xmnp VBP diff VSS VSS sky130_fd_pr__nfet_01v8 w={bias_w_dac} l=20 ad={bias_w_dac*0.29} as={bias_w_dac*0.29} pd={2*bias_w_dac+0.58} ps={2*bias_w_dac+0.58}
 xu0 VDD VBP VSS VBP hostrim_dac_unit
 xu1 VDD VBP VSS VBP hostrim_dac_unit
