@@ -55,7 +55,7 @@ OUT = $(RECORDS)/$@
 STAMP = rm -rf $(OUT) && mkdir -p $(OUT) && git rev-parse --short HEAD > $(OUT)/commit && \
 	git status --porcelain --untracked-files=no > $(OUT)/changes
 
-.PHONY: crossings mismatch hyst-methods delay-search linearity
+.PHONY: crossings mismatch hyst-methods delay-search linearity curve-data
 
 crossings: all
 	$(STAMP)
@@ -112,6 +112,26 @@ linearity: all
 	$(SIM) signoff/hostrim.toml model --out $(OUT)/sim; \
 	echo $$(($$(date +%s) - start)) > $(OUT)/wall_s
 	$(PYTHON) tb/records/linearity.py
+
+# The datasheet's hysteresis and delay curves need more temperatures, codes and
+# overdrives than the spec rows hold.
+curve-data: all
+	$(STAMP)
+	start=$$(date +%s); \
+	$(SIM) signoff/hostrim.toml hyst --corner tt --at temp=-40,0,27,85,125 --out $(OUT)/hyst; \
+	$(SIM) tb/records/curves.toml overdrive --corner tt,ss_cold,ff_hot --out $(OUT)/overdrive; \
+	echo $$(($$(date +%s) - start)) > $(OUT)/wall_s
+	$(PYTHON) tb/records/collect.py $@
+
+# DATASHEET CURVES
+# Drawn from the committed records only, with no simulation.
+CURVES = doc/curve_trip_code.png doc/curve_hysteresis.png doc/curve_delay.png doc/curve_trim_error.png
+
+.PHONY: curves
+curves: setup $(CURVES) core-png
+
+$(CURVES) &: doc/plot_curves.py runs/signoff/hostrim/values.csv runs/model/trip_points.csv runs/curves/hysteresis.csv runs/curves/delay.csv rtl/hostrim_model_tt.svh
+	$(PYTHON) doc/plot_curves.py
 
 # TESTS AND SIGN-OFF
 test: setup all

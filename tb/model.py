@@ -177,7 +177,8 @@ def main():
         trips = simulate("trips.sp", folder / "trips", dict(common, CODES=" ".join(map(str, COMPARED))), trip_names)
         return blocks, trips
 
-    edge_replacements = dict(common, CODES=" ".join(map(str, [LAW_CODE] + EDGE_CODES)), LAW_CODE=LAW_CODE)
+    edge_replacements = dict(common, CODES=" ".join(map(str, [LAW_CODE] + EDGE_CODES)), LAW_CODE=LAW_CODE,
+                             OVERDRIVES=OVERDRIVES_MV[0], LAW_OVERDRIVES=" ".join(map(str, OVERDRIVES_MV)))
     with ThreadPoolExecutor(max_workers=2) as pool:
         edges_job = pool.submit(simulate, "edges.sp", folder / "edges", edge_replacements, edge_names)
         blocks, trips = pool.submit(blocks_then_trips).result()

@@ -32,7 +32,8 @@ xfix vdd 0 vins vrefs c4 c3 c2 c1 c0 ctm out hostrim_fixture
 *
 * A delay runs from VIN at the pin, after the 100 kOhm, crossing the trip
 * point to OUT at VDD/2, for a step from 30 mV beyond the other trip point,
-* as in the delay bench. The law's code gets two overdrives, the others 10 mV.
+* as in the delay bench. The law's code gets the overdrives in LAW_OVERDRIVES,
+* the others those in OVERDRIVES, in mV.
 * Trip points are printed in V as VIN - VREF.
 .control
 save v(out) v(vdd) v(xfix.vin) v(vrefs)
@@ -127,9 +128,9 @@ foreach code @CODES@
   print fall_v_c$code
 
   * DELAYS
-  set overdrives = ( 10 )
+  set overdrives = ( @OVERDRIVES@ )
   if $code = @LAW_CODE@
-    set overdrives = ( 10 1 )
+    set overdrives = ( @LAW_OVERDRIVES@ )
   end
   foreach overdrive $overdrives
     foreach dir 1 -1

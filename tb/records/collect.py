@@ -611,8 +611,132 @@ def delay_search():
     return problems
 
 
+# THE DATASHEET'S CURVES
+
+CURVE_CODES = (0, 16, 31)
+CURVE_TEMPS = (-40, 0, 27, 85, 125)
+CURVE_CORNERS = ("tt", "ss_cold", "ff_hot")
+OVERDRIVES_MV = (1, 2, 5, 10, 20, 50)
+
+
+def locked_corners():
+    return {corner["name"]: corner for corner in
+            tomllib.loads((ROOT / "signoff/hostrim.limits.toml").read_text())["corner"]}
+
+
+def run_conditions(run, corners):
+    """(corner, temp, vdd) of a run folder's name, the corner's own where --at left them."""
+    found = re.fullmatch(r"(?P<corner>.+?)(?:_temp_(?P<temp>-?[\d.]+))?(?:_vdd_(?P<vdd>[\d.]+))?", run)
+    corner = corners.get(found.group("corner")) if found else None
+    if corner is None:
+        return None
+    temp = float(found.group("temp")) if found.group("temp") else float(corner["temp"])
+    vdd = float(found.group("vdd")) if found.group("vdd") else float(corner["vdd"])
+    return corner["name"], temp, vdd
+
+
+def curve_data():
+    name = "curves"
+    build = BUILD / "curve-data"
+    folders = [build / "hyst", build / "overdrive"]
+    out = RUNS / name
+    out.mkdir(parents=True, exist_ok=True)
+    all_figures(folders, out / "figures.csv")
+    corners = locked_corners()
+    problems = []
+
+    # HYSTERESIS AGAINST TEMPERATURE, tt
+    hyst_rows = []
+    by_temp = {}
+    for bench, run, printed in runs(build / "hyst"):
+        conditions = run_conditions(run, corners)
+        if bench == "hyst" and conditions and conditions[0] == "tt":
+            by_temp[conditions[1]] = (conditions[2], printed)
+    for temp in CURVE_TEMPS:
+        vdd, printed = by_temp.get(float(temp), (None, {}))
+        for code in CURVE_CODES:
+            rise, fall, hyst = (printed.get(f"{key}{code}") for key in ("rise_v_c", "fall_v_c", "hyst_mv_c"))
+            if None in (rise, fall, hyst):
+                problems.append(f"the hysteresis bench printed no trip points at code {code}, tt, {temp} C")
+                continue
+            hyst_rows.append(["tt", temp, vdd, code, f"{1e3 * rise:.3f}", f"{1e3 * fall:.3f}", f"{hyst:.3f}"])
+    write_csv(out / "hysteresis.csv", ["corner", "temp_c", "vdd_v", "code", "rise_mv", "fall_mv", "hyst_mv"],
+              hyst_rows)
+
+    # DELAY AGAINST OVERDRIVE, EACH LOCKED CORNER
+    delay_rows = []
+    by_corner = {}
+    for bench, run, printed in runs(build / "overdrive"):
+        conditions = run_conditions(run, corners)
+        if bench == "overdrive" and conditions:
+            by_corner[conditions[0]] = (conditions, printed)
+    for corner in CURVE_CORNERS:
+        if corner not in by_corner:
+            problems.append(f"the overdrive bench printed nothing at {corner}")
+            continue
+        (_, temp, vdd), printed = by_corner[corner]
+        for code in CURVE_CODES:
+            for edge in ("rise", "fall"):
+                for overdrive in OVERDRIVES_MV:
+                    value = printed.get(f"tpd_{edge}_ns_{overdrive}mv_c{code}")
+                    if value is None:
+                        problems.append(f"no {edge} delay at {overdrive} mV, code {code}, {corner}")
+                        continue
+                    delay_rows.append([corner, f"{temp:g}", f"{vdd:g}", code, edge, overdrive, f"{value:.3f}"])
+    write_csv(out / "delay.csv", ["corner", "temp_c", "vdd_v", "code", "edge", "overdrive_mv", "delay_ns"],
+              delay_rows)
+
+    def hyst_table():
+        rows = []
+        for temp in CURVE_TEMPS:
+            cells = {int(row[3]): row[6] for row in hyst_rows if row[1] == temp}
+            rows.append([temp] + [cells.get(code, "") for code in CURVE_CODES])
+        return table(["Temperature (C)"] + [f"Code {code} (mV)" for code in CURVE_CODES], rows)
+
+    def delay_table(corner):
+        rows = []
+        for overdrive in OVERDRIVES_MV:
+            cells = {(int(row[3]), row[4]): row[6] for row in delay_rows if row[0] == corner and row[5] == overdrive}
+            rows.append([overdrive] + [cells.get((code, edge), "") for code in CURVE_CODES for edge in ("rise", "fall")])
+        return table(["Overdrive (mV)"] + [f"Code {code} {edge} (ns)" for code in CURVE_CODES
+                                           for edge in ("rise", "fall")], rows)
+
+    text = [
+        "# Hysteresis against temperature and delay against overdrive",
+        "",
+        "Data for two of the datasheet's curves, which `make curves` draws. The spec rows hold",
+        "these figures only at their worst code and at the ends of the temperature range.",
+        "",
+        "- Hysteresis: the hysteresis bench, tb/hyst.sp, at tt and 1.8 V, at -40, 0, 27, 85 and",
+        "  125 C, codes 0, 16 and 31. Its trip points come from staircases of 2, 0.2 and 0.02 mV.",
+        "- Delay: the record-only bench tb/records/overdrive.py (tb/records/curves.toml), which",
+        "  fills in the model bench's edges deck, tb/model/edges.sp, with overdrives of 1, 2, 5,",
+        "  10, 20 and 50 mV at codes 0, 16 and 31, at each locked corner with its own supply and",
+        "  temperature. A delay runs from VIN at the pin crossing the trip point to OUT at VDD/2,",
+        "  for a step from 30 mV beyond the other trip point, as in the delay bench.",
+        "",
+        f"Both ran without mismatch {netlists(folders)}.",
+        *provenance("curve-data", build),
+        "hysteresis.csv and delay.csv hold the figures below, and figures.csv every figure that",
+        "the benches printed once.",
+        "",
+        "## Hysteresis at tt, 1.8 V",
+        "",
+        hyst_table(),
+        "",
+    ]
+    for corner in CURVE_CORNERS:
+        if corner in by_corner:
+            (_, temp, vdd), _ = by_corner[corner]
+            text += [f"## Delay at {corner}, {vdd:g} V, {temp:g} C", "", delay_table(corner), ""]
+    if problems:
+        text += ["## Failed runs", ""] + [f"- {problem}" for problem in problems] + [""]
+    (out / "README.md").write_text("\n".join(text))
+    return problems
+
+
 RECORDS = {"crossings": crossings, "mismatch": mismatch, "hyst-methods": hyst_methods,
-           "delay-search": delay_search}
+           "delay-search": delay_search, "curve-data": curve_data}
 
 
 def main(argv):
