@@ -19,13 +19,16 @@ from pathlib import Path
 import matplotlib
 
 matplotlib.use("Agg")
+import matplotlib.lines  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DOC = ROOT / "doc"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "#1f77b4", "ss_cold": "#2ca02c", "ff_hot": "#d62728"}
-CODE_COLOURS = {0: "#9467bd", 16: "#1f77b4", 31: "#ff7f0e"}
+CODE_STYLES = {0: ("#9467bd", "s-"), 16: ("#1f77b4", "o-"), 31: ("#ff7f0e", "^--")}
+PROCESSES = {"tt": "tt", "ss_cold": "ss, res and cap high", "ff_hot": "ff, res and cap low"}
 SIZE = (6.4, 4.0)  # inches at 100 dpi: a small PNG for the datasheet
 TRIP_LIMIT_MV = 4  # the specification's trip_error limit, ±
 HYST_LIMITS_MV = (10, 20)  # hysteresis, min and max
@@ -83,18 +86,18 @@ def trip_code():
 def hysteresis():
     figure, axis = plt.subplots(figsize=SIZE)
     found = rows("runs/curves/hysteresis.csv")
-    for code in CODE_COLOURS:
+    for code, (colour, style) in CODE_STYLES.items():
         mine = sorted((row for row in found if int(row["code"]) == code), key=lambda row: float(row["temp_c"]))
         if not mine:
             raise CurveError(f"runs/curves/hysteresis.csv has no rows at code {code}")
-        axis.plot([float(row["temp_c"]) for row in mine], [float(row["hyst_mv"]) for row in mine], "o-",
-                  color=CODE_COLOURS[code], label=f"code {code}")
+        axis.plot([float(row["temp_c"]) for row in mine], [float(row["hyst_mv"]) for row in mine], style,
+                  color=colour, markersize=5, label=f"code {code}")
     for limit in HYST_LIMITS_MV:
         axis.axhline(limit, color="black", linestyle="--", linewidth=0.8)
     axis.set_ylim(HYST_LIMITS_MV[0] - 1, HYST_LIMITS_MV[1] + 1)
     axis.set_xlabel("Temperature (C)")
     axis.set_ylabel("Hysteresis (mV)")
-    axis.set_title("Hysteresis against temperature, tt, 1.8 V (extracted core); limits dashed")
+    axis.set_title("Hysteresis, tt, 1.8 V (extracted core); limits dashed", fontsize=10)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
     save(figure, "curve_hysteresis.png", "runs/curves/hysteresis.csv")
@@ -116,29 +119,41 @@ def delay():
     found = rows("runs/curves/delay.csv")
     law = model_law()
     figure, axes = plt.subplots(1, 2, figsize=(SIZE[0] * 1.4, SIZE[1]), sharey=True)
+    codes = {0: "v:", 16: "o-", 31: "^:"}
     for axis, edge in zip(axes, ("rise", "fall")):
         for corner in CORNERS:
-            for code, style in ((0, "v:"), (16, "o-"), (31, "^:")):
+            for code, style in codes.items():
                 mine = sorted((row for row in found if row["corner"] == corner and int(row["code"]) == code
                                and row["edge"] == edge), key=lambda row: float(row["overdrive_mv"]))
                 if not mine:
                     raise CurveError(f"runs/curves/delay.csv has no {edge} rows at {corner}, code {code}")
-                label = f"{corner} ({mine[0]['vdd_v']} V, {mine[0]['temp_c']} C), code {code}"
                 axis.plot([float(row["overdrive_mv"]) for row in mine], [float(row["delay_ns"]) for row in mine],
-                          style, color=COLOURS[corner], markersize=4, linewidth=1 if code == 16 else 0.7,
-                          label=label)
+                          style, color=COLOURS[corner], markersize=4, linewidth=1 if code == 16 else 0.7)
         overdrives = [1 + 49 * step / 100 for step in range(101)]
         ten_mv, power = law[edge]
         axis.plot(overdrives, [ten_mv * (DELAY_OVERDRIVE_MV / overdrive) ** power for overdrive in overdrives],
-                  "--", color="black", linewidth=0.8, label="model, tt")
-        axis.plot([DELAY_OVERDRIVE_MV], [DELAY_LIMIT_NS], "kx", markersize=8, label="limit at 10 mV")
+                  "--", color="black", linewidth=0.8)
+        axis.plot([DELAY_OVERDRIVE_MV], [DELAY_LIMIT_NS], "kx", markersize=8)
         axis.set_xscale("log")
         axis.set_yscale("log")
+        for scale in (axis.xaxis, axis.yaxis):
+            scale.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+            scale.set_minor_formatter(matplotlib.ticker.NullFormatter())
+        axis.set_xticks([1, 2, 5, 10, 20, 50])
+        axis.set_yticks([50, 100, 200, 300, 500, 800])
         axis.set_xlabel("Overdrive (mV)")
-        axis.set_title(f"{'Rising' if edge == 'rise' else 'Falling'} edge")
-        axis.grid(True, which="both", linewidth=0.3)
+        axis.set_title(f"{'Rising' if edge == 'rise' else 'Falling'} edge", fontsize=9)
+        axis.grid(True, which="major", linewidth=0.3)
+    # Colour names the corner and marker the code, so the legend lists each once.
+    conditions = {row["corner"]: f"{row['corner']}, {row['vdd_v']} V, {row['temp_c']} C" for row in found}
+    handles = [matplotlib.lines.Line2D([], [], color=COLOURS[corner], label=conditions[corner])
+               for corner in CORNERS]
+    handles += [matplotlib.lines.Line2D([], [], color="grey", linestyle=style[1:], marker=style[0],
+                                        markersize=4, label=f"code {code}") for code, style in codes.items()]
+    handles += [matplotlib.lines.Line2D([], [], color="black", linestyle="--", label="model, tt"),
+                matplotlib.lines.Line2D([], [], color="black", marker="x", linestyle="", label="limit at 10 mV")]
+    axes[0].legend(handles=handles, fontsize=7, loc="lower left")
     axes[0].set_ylabel("Delay, VIN to OUT at VDD/2 (ns)")
-    axes[1].legend(fontsize=6, loc="upper right")
     figure.suptitle("Delay against overdrive (extracted core)", fontsize=10)
     save(figure, "curve_delay.png", "runs/curves/delay.csv and rtl/hostrim_model_tt.svh")
 
@@ -160,7 +175,7 @@ def trim_error():
         values = groups[key]
         spread = [index + 0.3 * (sample / max(len(values) - 1, 1) - 0.5) for sample in range(len(values))]
         axis.plot(spread, values, "o", color=COLOURS[key[0]], markersize=3,
-                  label=key[0] if key == next(k for k in order if k[0] == key[0]) else None)
+                  label=PROCESSES[key[0]] if key == next(k for k in order if k[0] == key[0]) else None)
     for limit in (-TRIP_LIMIT_MV, TRIP_LIMIT_MV):
         axis.axhline(limit, color="black", linestyle="--", linewidth=0.8)
     axis.set_xticks(range(len(order)))

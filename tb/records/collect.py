@@ -34,10 +34,14 @@ def figures(log):
 
 
 def runs(folder):
-    """(bench, run, figures) for every run folder that signoff sim left."""
+    """(bench, run, figures) for every run folder that signoff sim left: a deck's run.log, or
+    the command.log of a command bench."""
     found = []
-    for log in sorted(Path(folder).glob("spec/*/*/run.log")):
-        found.append((log.parent.parent.name, log.parent.name, figures(log)))
+    for run in sorted(path for path in Path(folder).glob("spec/*/*") if path.is_dir()):
+        for name in ("run.log", "command.log"):
+            if (run / name).is_file():
+                found.append((run.parent.name, run.name, figures(run / name)))
+                break
     return found
 
 

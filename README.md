@@ -88,7 +88,9 @@ model with the extracted channel (runs/model/). The worst value is over the thre
 | Delay (stretch) | ≤ 150 ns | 178 ns | 184 ns | 141 ns | missed |
 
 The trip-point resolution of the supply-shift bench is 0.02 mV. The flow and the logic bench
-have no analog corner. The datasheet is doc/datasheet.md.
+have no analog corner. The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the electrical table with
+the run behind each figure and the curves of trip point against code, hysteresis against
+temperature, delay against overdrive and the trimmed error over the samples.
 
 Two configurations of the project's own run beside the locked one. signoff/hostrim_core.toml
 holds trim_step on the extracted core alone, and signoff/hostrim_crossings.toml holds
@@ -102,7 +104,8 @@ trim_range and trim_step at 27 C with the passives against the transistors, both
 
 The crossings of the specification's ranges, the 200-sample mismatch runs and the
 comparisons of DR1 and DR3 are recorded outside CI in runs/crossings/, runs/mismatch/,
-runs/hyst_methods/ and runs/delay_search/, and the model's linearity in runs/model/.
+runs/hyst_methods/ and runs/delay_search/, the model's linearity in runs/model/ and the
+curves' data in runs/curves/.
 
 ## Commands
 
@@ -126,6 +129,8 @@ Other targets, outside CI:
 | `make hyst-methods` | Hysteresis and the trimmed trip point at ff_hot and 125 C by two methods, into runs/hyst_methods/. |
 | `make delay-search` | The delay bench at ss_cold against the sizing search's delay, into runs/delay_search/. |
 | `make linearity` | The model's 32 trip points with DNL and INL at each corner, beside the transistors' at nine codes, into runs/model/. |
+| `make curve-data` | Hysteresis at five temperatures and delay at six overdrives, codes 0, 16 and 31, into runs/curves/ (about 3 minutes on two workers). |
+| `make curves` | Draws the datasheet's curves, doc/curve_*.png, from the committed records with doc/plot_curves.py, and the core's picture. |
 | `make size` | Reruns the genetic search with its fixed seed (about 8 minutes on seven workers), and rewrites runs/sizing/ and ip/hostrim_comp_sizes.spice. |
 
 The recorded search ran before the DAC reference and the hysteresis branch took their
@@ -142,8 +147,8 @@ The project needs these tools on the machine:
 - Magic, netgen and the kit's KLayout decks, which signoff calls for DRC, LVS and
   extraction.
 - The sky130A kit under $PDK_ROOT.
-- Python 3 with numpy, pytest and the klayout module (installed by the commands above; the
-  layout targets use $PYTHON_EXE where it is set).
+- Python 3 with numpy, pytest, matplotlib and the klayout module (installed by the commands
+  above; the layout targets use $PYTHON_EXE where it is set).
 
 ## Files
 
@@ -157,5 +162,5 @@ The project needs these tools on the machine:
 | sizing/ | The genetic sizing tool, its comparator deck and the Pelgrom run. |
 | signoff/ | The three sign-off configurations, the locked limits and the pending list. |
 | tests/ | pytest tests, the controller's Icarus bench, and the planted faults. |
-| runs/ | Recorded runs: sign-off, sizing search, Pelgrom run, step ceilings, crossings, mismatch, the DR1 and DR3 comparisons and the model's linearity. |
-| doc/ | The datasheet, the design review table, the design failures met so far, the controller note and the core's picture. |
+| runs/ | Recorded runs: sign-off, sizing search, Pelgrom run, step ceilings, crossings, mismatch, the DR1 and DR3 comparisons, the model's linearity and the curves' data. |
+| doc/ | The datasheet with its curves and their script, the design review table, the design failures met so far, the controller note and the core's picture. |

@@ -53,26 +53,80 @@ code on TDO is burnt into the fuses that drive TRIM, and TM is then held low.
 
 ## Electrical characteristics
 
-The figures are simulated with the drawn and extracted comparator and trim DAC, and the
-reference, hysteresis source and output buffer as schematics, at three corners: tt; ss,
-1.62 V, -40 C, res and cap high; ff, 1.98 V, 125 C, res and cap low. They come from the
-recorded sign-off run in runs/signoff/hostrim, and the controller's from the flow run named
-in the README.
+The analog figures are simulated with the drawn and extracted comparator and trim DAC, and
+the reference, hysteresis source and output buffer as schematics, at the three locked
+corners: tt (1.8 V, 27 C); ss, 1.62 V, -40 C, res and cap high; ff, 1.98 V, 125 C, res and cap
+low. A row's own conditions set the temperature and supply where it names them. The
+sources are the recorded release run of signoff/hostrim.toml (runs/signoff/hostrim), the
+200-sample mismatch record (runs/mismatch) and the model's record (runs/model). The
+controller's rows come from the same release run, where the logic bench runs the
+controller around the model and the flow bench takes it through the stock OpenROAD flow.
+The From column names the netlist behind each figure.
 
-| Parameter | Conditions | Limit | Typical | Worst | Worst at |
-|---|---|---|---|---|---|
-| Trip-point error after trim | 20 samples, -40 and 125 C, 1.62 and 1.98 V | ±4 mV | -1.10 to 1.06 mV | -1.12 to 1.10 mV | ff, 125 C, 1.98 V |
-| Trim range, smaller side | 27 C | ≥ 15 mV | 16.05 mV | 15.86 mV | ff, 1.62 V |
-| Largest trim step | 27 C | ≤ 1.2 mV | 1.09 mV | 1.11 mV | ss, 1.8 V |
-| Propagation delay | 10 mV overdrive, logic-gate load | ≤ 300 ns | 178 ns | 184 ns | ff, 125 C |
-| Hysteresis | codes 0, 16 and 31, -40 and 125 C | 10 to 20 mV | 14.9 mV | 14.2 to 15.9 mV | ss and ff |
-| Trip-point shift, 1.62 to 1.98 V | one trim code | ≤ 2 mV | 0.00 mV | 0.02 mV | ss and ff |
-| Supply current | idle, larger of OUT high and low | ≤ 40 µA | 23.4 µA | | tt only |
-| Reference start-up | after the supply reaches 90 % | ≤ 50 µs | 0.43 µs | 0.59 µs | ss, -40 C |
-| Test-mode search error | against the best code | ≤ 1 LSB | 0 | 1 LSB | ff |
-| Untrimmed offset sigma | 200 samples, tt (runs/mismatch) | | 1.12 mV | | |
+| Parameter | Conditions | Limit | Typical | Worst | Worst at | From |
+|---|---|---|---|---|---|---|
+| Trip-point error after trim | 20 samples, -40 and 125 C, 1.62 and 1.98 V | ±4 mV | -1.10 to 1.06 mV | -1.12 to 1.10 mV | ff, 125 C, 1.98 V | extracted core, runs/signoff/hostrim |
+| Trim range, smaller side | 27 C, 1.62 to 1.98 V | ≥ 15 mV | 16.05 mV | 15.86 mV | ff, 1.62 V | extracted core, runs/signoff/hostrim |
+| Largest trim step | 27 C, 1.62 to 1.98 V | ≤ 1.2 mV | 1.09 mV | 1.11 mV | ss, 1.8 V | extracted core, runs/signoff/hostrim |
+| Propagation delay, slower edge | 10 mV overdrive, logic-gate load, -40 and 125 C | ≤ 300 ns | 155 to 178 ns | 184 ns | ff, 125 C | extracted core, runs/signoff/hostrim |
+| Hysteresis | codes 0, 16 and 31, -40 and 125 C | 10 to 20 mV | 14.9 mV | 14.2 to 15.9 mV | ss, -40 C and ff, 125 C | extracted core, runs/signoff/hostrim |
+| Trip-point shift, 1.62 to 1.98 V | one trim code, -40 and 125 C | ≤ 2 mV | 0.00 mV | 0.02 mV | ss, 125 C | extracted core, runs/signoff/hostrim |
+| Supply current | idle, larger of OUT high and low | ≤ 40 µA | 23.4 µA | | tt only | extracted core, runs/signoff/hostrim |
+| Reference start-up | after the supply reaches 90 %, slower of a 1 µs and a 1 ms ramp | ≤ 50 µs | 0.43 µs | 0.59 µs | ss, -40 C | extracted core, runs/signoff/hostrim |
+| OUT high during power-up | VIN below the trip point, from VDD = 0.6 V on | 0 µs | 0 | 0 | all three | extracted core, runs/signoff/hostrim |
+| Channel from power-up, wrong decisions | VIN across both trip points | 0 | 0 | 0 | all three | extracted core, runs/signoff/hostrim |
+| Test-mode search error | controller in d_cosim, against the best code | ≤ 1 LSB | 0 | 1 LSB | ff | extracted core, runs/signoff/hostrim |
+| Untrimmed offset sigma | mid-scale code, tt | ≤ 4 mV (stretch) | 1.26 mV over 20 samples; 1.12 mV over 200 | | tt only | extracted core, runs/signoff/hostrim and runs/mismatch |
+| Propagation delay, stretch | as the delay row | ≤ 150 ns (stretch) | 155 to 178 ns | 184 ns, missed | ff, 125 C | extracted core, runs/signoff/hostrim |
+| Model trip point against the transistors | codes 0, 4, ..., 28 and 31 | ≤ 0.5 mV | 0.010 mV | 0.013 mV | ff | model against extracted core, runs/signoff/hostrim and runs/model |
+| Controller bench, failed checks | hostrim_tmc around the typical model, TCK 1 MHz | 0 | 0 | | one run | model, runs/signoff/hostrim |
+| Controller reset test, unknown outputs | power-up and TM falling at every cycle | 0 | 0 | | one run | RTL, runs/signoff/hostrim |
+| Controller routing and DRC violations | stock OpenROAD flow, sky130hd | 0 | 0 | | one run | flow, runs/signoff/hostrim |
+| Controller setup and hold slack | slow and fast Liberty corners, 5 % derate, TCK 1 MHz | ≥ 0 ns | 9.28 ns and 0.14 ns | | one run | flow, runs/signoff/hostrim |
+
+The stretch delay is missed at every corner and stands in signoff/pending. The supply
+current includes the reference and one channel.
 
 The core of comparator and trim DAC covers 8559.4 µm² (signoff/hostrim_core.toml).
+
+## Curves
+
+`make curves` draws these from committed records only, with doc/plot_curves.py; `make
+curve-data` records the hysteresis and delay data that the spec rows do not hold
+(runs/curves). Every curve is of the extracted core without mismatch, except the trimmed
+error, which is of the release run's mismatch samples.
+
+![Trip point against code](curve_trip_code.png)
+
+Rising trip point against trim code at the three corners, each at its own supply and
+temperature: the model at all 32 codes and the
+transistors at codes 0, 4, ..., 28 and 31, none of which supplied a model parameter
+(runs/model, `make linearity`). The LSB is 1.08 mV at tt, 0.89 mV at ss, 1.36 mV at ff.
+
+![Hysteresis against temperature](curve_hysteresis.png)
+
+Hysteresis at tt and 1.8 V from -40 to 125 C at codes 0, 16 and 31 (runs/curves, `make
+curve-data`). It stays between 14.68 and 15.10 mV; code 0 sits about 0.2 mV above
+codes 16 and 31 at every temperature.
+
+![Delay against overdrive](curve_delay.png)
+
+Delay of each edge against overdrive at the three corners, each at its own supply and
+temperature, for codes 0, 16 and 31, with the typical model's power law dashed (runs/curves;
+rtl/hostrim_model_tt.svh). In this record, at 10 mV the slowest edge is the falling one at code 0 at ss,
+183 ns, against the 300 ns limit; at 1 mV the same edge takes 856 ns. The model's law, fitted
+at code 15 from 10 and 1 mV, follows code 16 at tt within 23 ns from 1 to 50 mV. It has no
+term for the code, and the falling edge below 5 mV depends on it: at tt and 1 mV it takes
+771 ns at code 0 and 346 ns at code 31, against the law's 509 ns.
+
+![Trimmed trip error](curve_trim_error.png)
+
+Trip point minus VREF after the trim at 27 C and 1.8 V, for each of the 20 mismatch samples
+at each corner, temperature and supply of the trip_error row (runs/signoff/hostrim).
+
+![hostrim_core](hostrim_core.png)
+
+The drawn core (`make core-png`), described in the README.
 
 ## Instantiation
 
