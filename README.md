@@ -162,5 +162,5 @@ The project needs these tools on the machine:
 | sizing/ | The genetic sizing tool, its comparator deck and the Pelgrom run. |
 | signoff/ | The three sign-off configurations, the locked limits and the pending list. |
 | tests/ | pytest tests, the controller's Icarus bench, and the planted faults. |
-| runs/ | Recorded runs: sign-off, sizing search, Pelgrom run, step ceilings, crossings, mismatch, the DR1 and DR3 comparisons, the model's linearity and the curves' data. |
+| runs/ | Recorded runs: sign-off, sizing search, Pelgrom run, step ceilings, crossings, mismatch, the DR1 and DR3 comparisons, the model's linearity, the curves' data, and the attempts at the open rows (runs/attempts/). |
 | doc/ | The datasheet with its curves and their script, the design review table, the design failures met so far, the controller note and the core's picture. |

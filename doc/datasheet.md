@@ -84,7 +84,8 @@ The From column names the netlist behind each figure.
 | Controller routing and DRC violations | stock OpenROAD flow, sky130hd | 0 | 0 | | one run | flow, runs/signoff/hostrim |
 | Controller setup and hold slack | slow and fast Liberty corners, 5 % derate, TCK 1 MHz | ≥ 0 ns | 9.28 ns and 0.14 ns | | one run | flow, runs/signoff/hostrim |
 
-The stretch delay is missed at every corner and stands in signoff/pending. The supply
+The stretch delay is missed at every corner and stands in signoff/pending, with three
+recorded attempts at it in runs/attempts. The supply
 current includes the reference and one channel.
 
 The core of comparator and trim DAC covers 8559.4 µm² (signoff/hostrim_core.toml).
