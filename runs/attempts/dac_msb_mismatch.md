@@ -60,7 +60,12 @@ The baseline reproduces the 200-sample record (0.103 mV) within the spread of a 
   15.27 mV at worst (ff_hot, 1.62 V; the schematic core gives 15.39 mV today) and trim_step
   1.05 mV, so the stacked unit keeps its headroom at 27 C.
 - Not landed: the layout script draws one source device a unit, so the array must be
-  redrawn with two gates a unit, about 2.4 times as tall; XA and XB then run longer, and
+  redrawn with two gates a unit, about 2.4 times as tall. A unit of about 41 µm breaks the
+  array's n-tap plan, which reaches every p-diffusion within Magic's 15 µm (LU.3) from taps
+  on the source lines and in the channel beyond the drains only while a unit is shorter
+  than about 24 µm; the two devices would have to stand in two diffusion islands with an
+  n-tap strip between them, and the second gate needs its own VBP rail. XA and XB then run
+  longer, and
   attempt 3 of stretch_delay.md shows what wiring costs the delay (the 300 ns limit had
   116 ns of margin in the release run). The 100-sample σ also has a spread of about ±14 %,
   so the 200-sample record must be rerun on the drawn unit before DR9 can be called met.
