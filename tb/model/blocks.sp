@@ -22,13 +22,15 @@ vtm tm 0 {vdd}
 ix vdd xa dc 0
 
 * DAC COPY
-* A second core with its tail off and XA and XB held at their voltages at the
-* trip point. M3 conducts at the held XA, so the bit weights are differences
-* of codes. I_B is read with XA at VDD, where the mirror is off, less what
-* still flows with the DAC's gates at VDD, since the off comparator leaks
-* into XB when hot.
-xdac vdd 0 vref vref 0 gates e4 e3 e2 e1 e0 fa fb fco hostrim_core
-egates gates vdd vbp vdd 1
+* A second core on the channel's VBP, with its tail off and XA and XB held at
+* their voltages at the trip point. M3 conducts at the held XA, so the bit
+* weights are differences of codes. I_B is read with XA at VDD, where the
+* mirror is off, less what flows into XB of a third core whose DAC is off
+* (VBP at VDD) and which is held alike, since the off comparator leaks into
+* XB when hot.
+xdac vdd 0 vref vref 0 vbp e4 e3 e2 e1 e0 fa fb fco hostrim_core
+xleak vdd 0 vref vref 0 vdd e4 e3 e2 e1 e0 vdd fl fcl hostrim_core
+vfl fl 0 {vdd}
 ve4 e4 0 0
 ve3 e3 0 0
 ve2 e2 0 0
@@ -48,7 +50,7 @@ vfh fh 0 {vdd}
 * are printed in V as VIN - VREF, and currents in A. Each bit weight is the
 * difference of two codes outside the comparison.
 .control
-save v(out) v(xa) v(xb) v(vdd) v(vref) i(vfa) i(vfb) i(vfh)
+save v(out) v(xa) v(xb) v(vdd) v(vref) i(vfa) i(vfb) i(vfh) i(vfl)
 set numdgt = 10
 op
 let supply = v(vdd)
@@ -90,6 +92,7 @@ set held_xb = $&xb_v
 * DAC CURRENTS
 alter vfa dc = $held_xa
 alter vfb dc = $held_xb
+alter vfl dc = $held_xb
 alter vfh dc = $held_xb
 foreach code 1 2 3 5 9 17
   let bit4 = $supply * floor($code / 16)
@@ -110,11 +113,7 @@ alter vfa dc = $supply
 op
 let i_h = i(vfh)
 print i_h
-let held = i(vfb)
-set xb_on = $&held
-alter egates gain = 0
-op
-let i_b = $xb_on - i(vfb)
+let i_b = i(vfb) - i(vfl)
 let base = $xa1 + $xa2 - $xa3
 let i_bit0 = $xa1 - base
 let i_bit1 = $xa2 - base
