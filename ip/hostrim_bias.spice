@@ -80,9 +80,9 @@ xmlb loadb loadb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd
 
 * DIFFERENCE CURRENT
 xmca diff loada VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 1:1 copies of the loads
-xmcb copyb loadb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcb copyb loadb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; copy of xmlb, as xmca is of xmla
 xmcn copyb copyb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; long, since 1 % of copy error is 1.5 % of the difference
-xmcm diff copyb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcm diff copyb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; twin of xmcn, takes B's copy out of diff
 xmnd diff diff VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; about 0.36 uA at tt
 
 * DAC DIODE
