@@ -2,8 +2,8 @@
 .include hostrim_channel.spice
 
 .subckt hostrim_analog VDD VSS VIN VREF D4 D3 D2 D1 D0 TM OUT
-xbias VDD VSS vbp vbh ibn hostrim_bias
-xchannel VDD VSS VIN VREF vbp vbh ibn D4 D3 D2 D1 D0 TM OUT hostrim_channel
+xbias VDD VSS vbp vbh ibn uvlo hostrim_bias
+xchannel VDD VSS VIN VREF vbp vbh ibn uvlo D4 D3 D2 D1 D0 TM OUT hostrim_channel
 
 * WIRE LOADS
 * Estimates for the bias lines from the reference to the channel.

@@ -6,7 +6,7 @@
 * scales it for every candidate in the same way.
 .param bias_w_dac=3.07
 
-.subckt hostrim_bias VDD VSS VBP VBH IBN
+.subckt hostrim_bias VDD VSS VBP VBH IBN UVLO
 
 * BETA MULTIPLIER
 * Long devices and a K of 8 keep the core in weak to moderate inversion, so
@@ -102,9 +102,10 @@ xu7 VDD VBP VSS VBP hostrim_dac_unit
 * HYSTERESIS REFERENCE
 * IH must drift less than the tail. It is a VGS/R current of the same poly
 * type plus a part of the core current, summed in the VBH diode.
-xmpa da pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; about 0.3 uA into the VGS device
-xmna da g VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; weak inversion, VGS near 0.45 V
+xmpa da pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; about 0.5 uA into the VGS device
+xmna da g VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; weak inversion, VGS near 0.56 V
 xmnb VBH da g VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; follower closes the VGS/R loop
+xmcap VSS da VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; 46 fF of inverted gate, the loop's dominant pole, for 64 deg of margin or more
 * 6 x 230 squares, about 450 kOhm, the core resistor's type
 xr2a g r4 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xr2b r4 r5 VSS sky130_fd_pr__res_high_po w=0.35 l=80
@@ -118,4 +119,21 @@ xmnh VBH nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 * Low-threshold diodes leave the follower its headroom at ss and -40 C.
 xmpha VBH VBH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; two twins of the hysteresis source
 xmphb VBH VBH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* SUPPLY MONITOR
+* UVLO is high while the supply is too low for the comparator to decide. A
+* copy of the core current feeds two diodes, about 1.32 V at tt, and leaves
+* saturation below about 1.37 V (1.49 V at ss and -40 C, 1.20 V at ff and
+* 125 C); their mirror then loses to half the core current. The capacitor
+* pulls low up with the supply on a fast ramp, before the core runs.
+xmvp sense pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; copy of xmp2
+xmvt sense sense vy VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmvn vy vy VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmvm low vy VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmvq low pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; half of xmvp
+xmvc VDD low VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; about 17 fF
+xmi1n lowb low VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmi1p lowb low VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmi2n UVLO lowb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmi2p UVLO lowb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends hostrim_bias

@@ -30,11 +30,11 @@ vtm tm 0 {vdd}
 * The blocks are wired here rather than through hostrim_analog, so that the
 * estimated wire loads of the drawn core, which its schematic no longer holds,
 * stay on the candidate.
-xbias vdd 0 vbp vbh ibn hostrim_bias
+xbias vdd 0 vbp vbh ibn uvlo hostrim_bias
 xcomp vdd 0 vin vref ibn xa xb co hostrim_comp
 xdac vdd 0 vbp d4 d3 d2 d1 d0 xa xb hostrim_dac
 xhyst vdd 0 vbh out tm xb hostrim_hyst
-xbuf vdd 0 co ibn vbp out hostrim_buf
+xbuf vdd 0 co ibn vbp uvlo out hostrim_buf
 cxa xa 0 18f
 cxb xb 0 14f
 cco co 0 5f

@@ -9,10 +9,10 @@ vin vin vref dc 0                     ; VIN - VREF
 * CHANNEL IN TEST MODE AT CODE 15
 * The blocks are joined as in hostrim_channel. An ideal current into XA sets
 * the pair's balance, so no code of the comparison supplies a figure.
-xbias vdd 0 vbp vbh ibn hostrim_bias
+xbias vdd 0 vbp vbh ibn uvlo hostrim_bias
 xcore vdd 0 vin vref ibn vbp d4 d3 d2 d1 d0 xa xb co hostrim_core
 xhyst vdd 0 vbh out tm xb hostrim_hyst
-xbuf vdd 0 co ibn vbp out hostrim_buf
+xbuf vdd 0 co ibn vbp uvlo out hostrim_buf
 vd4 d4 0 0
 vd3 d3 0 {vdd}
 vd2 d2 0 {vdd}

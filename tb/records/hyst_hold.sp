@@ -38,10 +38,10 @@ xbufheld cheld 0 0 vdd vdd enable sky130_fd_sc_hd__buf_1
 * Without that feedback the circuit has one solution at every VIN, so a dc
 * sweep is valid point by point. The source held on gives the falling trip
 * point and held off the rising one.
-xbias vdd 0 vbp vbh ibn hostrim_bias
+xbias vdd 0 vbp vbh ibn uvlo hostrim_bias
 xcore vdd 0 vin vref ibn vbp d4 d3 d2 d1 d0 xa xb co hostrim_core
 xhyst vdd 0 vbh enable tm xb hostrim_hyst
-xbuf vdd 0 co ibn vbp out hostrim_buf
+xbuf vdd 0 co ibn vbp uvlo out hostrim_buf
 cco co 0 2f
 cout out 0 4f
 cvbp vbp 0 15f
