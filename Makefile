@@ -55,7 +55,7 @@ OUT = $(RECORDS)/$@
 STAMP = rm -rf $(OUT) && mkdir -p $(OUT) && git rev-parse --short HEAD > $(OUT)/commit && \
 	git status --porcelain --untracked-files=no > $(OUT)/changes
 
-.PHONY: crossings mismatch hyst-methods delay-search linearity curve-data
+.PHONY: crossings mismatch hyst-methods delay-search linearity curve-data loop-kick
 
 crossings: all
 	$(STAMP)
@@ -103,6 +103,19 @@ delay-search: all
 	$(PYTHON) -m sizing.run --check --deck $(OUT)/comp_eval_extracted.sp --build $(OUT)/sizing_extracted > $(OUT)/search_deck_extracted.txt 2>&1; \
 	echo $$(($$(date +%s) - start)) > $(OUT)/wall_s
 	$(PYTHON) tb/records/collect.py $@
+
+# The VGS/R loop kicked at tt under the trapezoidal rule at 20 ps steps, with
+# today's reference and with the same reference less its compensation (R8).
+loop-kick: all
+	$(STAMP)
+	grep -v '^xmcap ' ip/hostrim_bias.spice > $(OUT)/hostrim_bias_uncompensated.spice
+	cp ip/hostrim_comp_sizes.spice ip/hostrim_dac_unit.spice $(OUT)/
+	$(PYTHON) tb/records/vgsr_kick.py --out $(OUT)/after > $(OUT)/after.txt
+	$(PYTHON) tb/records/vgsr_kick.py --bias $(OUT)/hostrim_bias_uncompensated.spice --out $(OUT)/before > $(OUT)/before.txt
+	mkdir -p runs/loop_kick
+	(echo "Written by make loop-kick at commit $$(cat $(OUT)/commit), with the schematic core at tt."; echo; \
+	 echo "Compensated reference:"; echo; sed -e 's|$(CURDIR)/||' -e 's/^/    /' $(OUT)/after.txt; echo; \
+	 echo "The same reference without xmcap:"; echo; sed 's/^/    /' $(OUT)/before.txt) > runs/loop_kick/README.md
 
 # The model bench leaves each corner's parameters and channel trip points in
 # its run folder, and the script runs the model at all 32 codes from them.
