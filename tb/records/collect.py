@@ -13,7 +13,7 @@ BUILD = ROOT / "build" / "records"
 RUNS = ROOT / "runs"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-CROSSING_BENCHES = ["startup", "trimdac", "hyst", "delay", "channel"]
+CROSSING_BENCHES = ["startup", "trimdac", "hyst", "delay", "channel", "monitor", "dip"]
 TRIM_ROWS = {"trim_range", "trim_step"}
 MEASUREMENT_MV = 0.1
 OFFSET_SIGMA_MV = 1.2
