@@ -5,7 +5,9 @@ Before any design work, concrete cases were worked through the plan by hand agai
 requirements, and each fault that could be shown was recorded with its failing case. A
 second reading of the plan added two cases (S1 and S2). The first release was then read
 netlist by netlist, with its own decks rerun at tt and at the crossings (R1 to R5), and the
-plan for the drawn core was read against the sign-off rules (P1 to P5). The table keeps each
+plan for the drawn core was read against the sign-off rules (P1 to P5). The three releases
+as built were read again, with held-out runs and a small-signal check of the reference (R6,
+R8 and R9). The table keeps each
 failing case, its severity, the fix or the reason for none, and the test or run of this
 project that covers it.
 
@@ -158,9 +160,11 @@ project that covers it.
      - Each test-mode search at tt took 9 to 11 minutes, with 2.5 ns steps through 180 µs
        of 1 µV ringing at VIN and IBN, and set the length of CI.
      - minor
-     - The same ringing as R3, mended by Gear. The four searches of a corner run as
-       parallel processes, each in its own folder with one thread.
-     - Bench sar at tt ran in 77 s in all. CI's printed time.
+     - Taken then for the same ringing as R3 and mended by Gear. The four searches of a
+       corner run as parallel processes, each in its own folder with one thread. That
+       guess was wrong: the ringing near 80 MHz was most likely the unstable VGS/R loop
+       of the hysteresis reference (R8), which Gear damps.
+     - Bench sar at tt ran in 77 s in all. CI's printed time. The stability row (R8).
    * - R5
      - S2 said that the VGS/R resistor and the core's resistor have the same width. They are
        0.35 and 0.69 µm wide.
@@ -172,6 +176,42 @@ project that covers it.
        and 1.1 %), the voltage coefficient and the random mismatch.
      - Row hysteresis at ss_cold (res high) and ff_hot (res low), and the hysteresis bench
        at the passive crossings in runs/crossings.
+   * - R6
+     - Power-up at tt on a 1 µs ramp with TRIM = 31 and VIN 5 mV below its rising trip
+       point. The hold released on IBN alone while VBP still sat near VDD, so the DAC
+       carried no current, the trip point was the untrimmed one, OUT rose at 2.5 µs and
+       the hysteresis held it high for 1998 µs of a 2 ms run. At code 16 the DAC's two
+       branches scale together, so no bench saw it.
+     - blocking
+     - The hold's release node charges only while two DAC unit twins outrun a copy of
+       IBN, then a 0.6 pF gate capacitor adds about 8 µs (doc/failures.md).
+     - Row powerup_hold at codes 0, 16 and 31 with VIN 5 mV below each code's rising trip
+       point, on 1 µs and 1 ms ramps, and row powerup_above at codes 0 and 31 with VIN
+       5 mV above it, at every corner. The planted fault hold_gate (twins' gates on VSS)
+       fails powerup_hold.
+   * - R8
+     - The VGS/R loop of the hysteresis reference had 42 dB of loop gain and a phase
+       margin of about 0° at tt (crossover near 100 MHz). A 50 nA, 2 ns kick into its
+       driving node grew into an oscillation under the trapezoidal rule at 20 ps steps,
+       while the benches' Gear integration damped it.
+     - blocking
+     - A 46 fF gate capacitor on the driving node makes it the dominant pole: 63.9 to
+       71.2° of margin, crossover near 23 MHz, hysteresis unchanged.
+     - Row stability (locked) on the stability bench, which breaks each loop at a gate
+       in place and applies double injection. runs/loop_kick: the kick now dies within
+       30 ns.
+   * - R9
+     - A 50 µs supply dip to 0.9 or 1.0 V at code 16 with VIN 5 mV below the trip point:
+       the reference kept IBN flowing, the hold stayed released, the comparator drove OUT
+       high with its inputs above its supply, and the hysteresis kept OUT high after the
+       supply returned.
+     - blocking
+     - A supply monitor in hostrim_bias raises UVLO below about 1.37 V at tt (1.49 V at
+       ss and -40 C, 1.20 V at ff and 125 C). UVLO forces OUT low and empties the hold's
+       release capacitor, so each return of the supply waits for the DAC again.
+     - Rows dip_hold and dip_recovery on the dip bench (dips to 0, 0.6, 1.0 and 1.2 V at
+       codes 16 and 31, at every corner), and row monitor_threshold (UVLO released below
+       1.55 V at -40, 27 and 125 C).
    * - P1
      - The core's configuration of kind analog, listing the other blocks with no layout,
        would fail its row on every run.

@@ -16,8 +16,12 @@ beta-multiplier reference with start-up biases everything. The DAC's reference c
 the difference current of a small replica of the input pair driven by a PTAT step, so the
 LSB follows gm1 over process, resistor spread and temperature. The hysteresis branch mixes
 a VGS/R current with the PTAT core current, both from res_high_po, so the hysteresis stays
-flat over temperature. The output buffer holds OUT low while the reference starts. The
-comparator was sized by a genetic search over its widths, lengths and bias current
+flat over temperature. A gate capacitor on the VGS/R loop's high-impedance node makes it the
+loop's dominant pole. A supply monitor in the reference raises UVLO while the supply is too
+low for the comparator to decide (below about 1.37 V at tt). The output buffer holds OUT
+low while UVLO is high and until the DAC carries its current, and then about 8 µs more, so
+OUT follows VIN only once the trim is in force, after power-up and after every supply dip.
+The comparator was sized by a genetic search over its widths, lengths and bias current
 (runs/sizing/record.md).
 
 ```
@@ -30,9 +34,9 @@ VIN -->|  M1   hostrim_comp   M2 <-- VREF      |             |
    |   |  XB <-- IB --+-- hostrim_dac <-- VBP, D[4:0] <----------+
    |   +---------------------------------------+             |   |
    |      XB <-- IH ----- hostrim_hyst <-- VBH, OUT, TM      |   |
-   |      CO ----> hostrim_buf (hold until IBN) ----> OUT ---+---|--> OUT
-   |      ^ IBN                                              |   |
-   |      hostrim_bias --> VBP, VBH, IBN                     |   |
+   |      CO ----> hostrim_buf (hold until DAC) ----> OUT ---+---|--> OUT
+   |      ^ IBN, VBP, UVLO                                   |   |
+   |      hostrim_bias --> VBP, VBH, IBN, UVLO               |   |
    +---------------------------------------------------------+   |
                                                                  |
    TRIM[4:0], TM, TCK, OUT --> hostrim_tmc (SystemVerilog) --> D[4:0], TDO
@@ -129,6 +133,7 @@ Other targets, outside CI:
 | `make hyst-methods` | Hysteresis and the trimmed trip point at ff_hot and 125 C by two methods, into runs/hyst_methods/. |
 | `make delay-search` | The delay bench at ss_cold against the sizing search's delay, into runs/delay_search/. |
 | `make linearity` | The model's 32 trip points with DNL and INL at each corner, beside the transistors' at nine codes, into runs/model/. |
+| `make loop-kick` | Kicks the VGS/R loop at tt under the trapezoidal rule at 20 ps steps, with and without its compensation, into runs/loop_kick/. |
 | `make curve-data` | Hysteresis at five temperatures and delay at six overdrives, codes 0, 16 and 31, into runs/curves/ (about 3 minutes on two workers). |
 | `make curves` | Draws the datasheet's curves, doc/curve_*.png, from the committed records with doc/plot_curves.py, and the core's picture. |
 | `make size` | Reruns the genetic search with its fixed seed (about 8 minutes on seven workers), and rewrites runs/sizing/ and ip/hostrim_comp_sizes.spice. |
@@ -158,9 +163,9 @@ The project needs these tools on the machine:
 | layout/ | The core's layout script and the script of its picture. |
 | rtl/ | hostrim_tmc, the test-mode controller (doc/tmc.md), and hostrim_model, the real-number model with its generated typical parameters. |
 | flow/ | The controller's configuration, constraints and run script for the stock OpenROAD flow. |
-| tb/ | ngspice testbenches, one per row family, the fixture that drives the IP as it is used, the model bench (tb/model.py), the logic bench (tb/logic/) and the record decks in tb/records/. |
+| tb/ | ngspice testbenches, one per row family, the fixture that drives the IP as it is used, the model bench (tb/model.py), the stability bench (tb/stability.py), the logic bench (tb/logic/) and the record decks in tb/records/. |
 | sizing/ | The genetic sizing tool, its comparator deck and the Pelgrom run. |
 | signoff/ | The three sign-off configurations, the locked limits and the pending list. |
 | tests/ | pytest tests, the controller's Icarus bench, and the planted faults. |
-| runs/ | Recorded runs: sign-off, sizing search, Pelgrom run, step ceilings, crossings, mismatch, the DR1 and DR3 comparisons, the model's linearity, the curves' data, and the attempts at the open rows (runs/attempts/). |
+| runs/ | Recorded runs: sign-off, sizing search, Pelgrom run, step ceilings, crossings, mismatch, the DR1 and DR3 comparisons, the model's linearity, the curves' data, the VGS/R loop's kick response, and the attempts at the open rows (runs/attempts/). |
 | doc/ | The datasheet with its curves and their script, the design review table, the design failures met so far, the controller note and the core's picture. |

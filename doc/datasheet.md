@@ -28,9 +28,11 @@ rising trip point stays within ±4 mV of VREF from -40 to 125 C and 1.62 to 1.98
 - **Test mode** (TM high). The hysteresis is off and a successive-approximation search sets
   the DAC from the MSB down. Each trial code is held for 64 TCK cycles and kept when OUT is
   high at the end of them. The found code is then shifted out on TDO.
-- **Power-up**. OUT is held low until the comparator is biased, a few microseconds after
-  the reference starts, and then follows VIN. The reference settles within
-  0.6 µs of the supply reaching 90 % at every corner.
+- **Power-up and supply dips**. OUT is held low while the supply monitor's UVLO is high,
+  below about 1.37 V at tt, and then until the trim DAC carries its current and about 8 µs
+  more, so that the first decision is made with the trim in force. A dip of the supply
+  below the monitor's threshold holds OUT low again and restarts the same wait. The
+  reference settles within 0.7 µs of the supply reaching 90 % at every corner.
 
 ## Trim procedure
 

@@ -118,3 +118,53 @@ within one 0.17 µs step. Rerun with steps of 50 ns or less, the same circuit st
 the band both states are stable, so a large step at a switching edge can cross from one to
 the other. The bench now forces breakpoints every 25 ns for the first 20 µs, which covers
 the fast copy's release, and keeps the slow copy 40 mV below the trip point.
+
+## VGS/R loop of the hysteresis reference (R8)
+The loop of xmna, the follower xmnb and the 450 kΩ string had 42 dB of gain and two poles
+close together, one at xmna's drain (da) and one at the follower's source. The stability
+bench, run once on the reference without its compensation (a run not kept), broke the loop
+at xmnb's gate and read a phase margin of -0.6° at tt (crossover 101.8 MHz), +16.5° at
+ss_cold and +1.6° at ff_hot. Every bench integrates with Gear at
+steps of up to 0.5 µs, which damped the ringing, so nothing showed it. Under the
+trapezoidal rule at 20 ps steps a 50 nA, 2 ns kick into da at tt grew into a 96.6 MHz
+oscillation, 84 mV peak on da and 29 mV on VBH within 1 µs (runs/loop_kick).
+
+A 46 fF gate capacitor on da (xmcap) now makes that node the dominant pole. The margin is
+65.3° at tt, 71.2° at ss_cold and 63.9° at ff_hot, with the crossover near 23 MHz, and the
+hysteresis did not move. The same kick now peaks at 1.81 mV on da and 0.53 mV on VBH and
+falls below 1 % of its peak within 26.5 and 29.4 ns (tb/records/vgsr_kick.py, runs/stability).
+The stability bench holds the margin as a row at every corner.
+
+## OUT high on power-up at an end code (R6)
+The hold released once IBN flowed, but VBP, the gate line of 55 DAC units, still sat near
+VDD and settled about 4 µs later. In that window the trip point was the untrimmed one. At
+code 31 with VIN 5 mV below the trimmed rising trip point, OUT rose, the hysteresis current
+switched on and OUT stayed high for the rest of the run. At code 16 the two DAC branches
+scale together, so the benches, all at code 16, could not see it.
+
+The release node of the new hold charges only while two DAC unit twins outrun a copy of
+IBN, so it waits for the DAC current itself, and a 0.6 pF gate capacitor then adds about
+8 µs. The startup bench now runs at codes 0, 16 and 31 with VIN 5 mV below the rising trip
+point, where OUT stays low, and at codes 0 and 31 with VIN 5 mV above it, where OUT must
+rise exactly once, after the reference is biased, and end high.
+
+## OUT high after a supply dip (R9)
+During a 50 µs dip to 0.9 or 1.0 V the reference kept IBN flowing, so the old hold stayed
+released while the comparator, with its inputs above its supply, drove OUT high. When the
+supply returned the hysteresis kept it there. Every power-up bench ramped from 0 V.
+
+hostrim_bias now has a supply monitor. A copy of the core current feeds two NMOS diodes in
+series, and when the supply can no longer hold that copy in saturation its mirror loses to
+half the core current and UVLO rises. The threshold sits between the supply at which the
+comparator stops deciding and the specification's 1.62 V, and row monitor_threshold holds
+it below 1.55 V at -40, 27 and 125 C. UVLO empties the release capacitor, so every return
+of the supply waits for the DAC again, and it also goes straight into the buffer's first
+gate. A first version, in scratch runs at tt that were not kept, fed UVLO to the release
+node only. The node then charged while the supply fell to 0 V, because VBP lags below VDD
+and the twins conduct hard, and OUT was high for about 0.1 µs near 0.64 V. The direct input
+removed that.
+
+The monitor's threshold cannot be put much below the supply at which the beta multiplier
+itself starts to lose current. A resistor from VDD into a diode stack, compared with the
+core current, was tried first in scratch dc sweeps: any threshold below that point never
+tripped at 125 C, because the comparison current collapsed faster than the resistor's.
