@@ -116,8 +116,11 @@ A first try put both copies inside the band, and the product then failed at ss_c
 high for most of the run. The comparator had settled low and flipped at the hold's release,
 within one 0.17 µs step. Rerun with steps of 50 ns or less, the same circuit stayed low. Inside
 the band both states are stable, so a large step at a switching edge can cross from one to
-the other. The bench now forces breakpoints every 25 ns for the first 20 µs, which covers
-the fast copy's release, and keeps the slow copy 40 mV below the trip point.
+the other. The bench now forces breakpoints 10 and 15 ns apart for the first 20 µs, which
+covers the fast copy's release. When every copy moved to 5 mV inside the band, at codes 0,
+16 and 31, the slow copy at ss_cold and code 16 flipped high in the same way as the DAC came
+on at 0.5 µs steps. The startup and dip decks now run the truncation-error test at trtol=1,
+with under 5 % more time points, and then stayed low as with 50 ns steps.
 
 ## VGS/R loop of the hysteresis reference (R8)
 The loop of xmna, the follower xmnb and the 450 kΩ string had 42 dB of gain and two poles
