@@ -50,6 +50,7 @@ size-check: all
 # run that prints no figure also fails the target.
 RECORDS = build/records
 SIM = signoff sim -j 2
+SIM_CROSSINGS = signoff sim -j 5
 MISMATCH_SAMPLES ?= 200
 OUT = $(RECORDS)/$@
 STAMP = rm -rf $(OUT) && mkdir -p $(OUT) && git rev-parse --short HEAD > $(OUT)/commit && \
@@ -60,10 +61,10 @@ STAMP = rm -rf $(OUT) && mkdir -p $(OUT) && git rev-parse --short HEAD > $(OUT)/
 crossings: all
 	$(STAMP)
 	start=$$(date +%s); \
-	$(SIM) tb/records/crossings.toml startup trimdac hyst delay channel monitor dip --corner ss_hot_1v62,ff_hot_1v62 --at temp=125 --at vdd=1.62 --out $(OUT)/hot_1v62; \
-	$(SIM) tb/records/crossings.toml startup trimdac hyst delay channel monitor dip --corner ff_cold_1v98 --at temp=-40 --at vdd=1.98 --out $(OUT)/cold_1v98; \
-	$(SIM) tb/records/crossings.toml startup trimdac hyst delay channel monitor dip --corner ss_rclow_1v62,ff_rchigh_1v62 --at vdd=1.62 --out $(OUT)/passives_1v62; \
-	$(SIM) tb/records/crossings.toml startup trimdac hyst delay channel monitor dip --corner ss_rclow_1v98,ff_rchigh_1v98 --at vdd=1.98 --out $(OUT)/passives_1v98; \
+	$(SIM_CROSSINGS) tb/records/crossings.toml startup trimdac hyst delay channel monitor dip --corner ss_hot_1v62,ff_hot_1v62 --at temp=125 --at vdd=1.62 --out $(OUT)/hot_1v62; \
+	$(SIM_CROSSINGS) tb/records/crossings.toml startup trimdac hyst delay channel monitor dip --corner ff_cold_1v98 --at temp=-40 --at vdd=1.98 --out $(OUT)/cold_1v98; \
+	$(SIM_CROSSINGS) tb/records/crossings.toml startup trimdac hyst delay channel monitor dip --corner ss_rclow_1v62,ff_rchigh_1v62 --at vdd=1.62 --out $(OUT)/passives_1v62; \
+	$(SIM_CROSSINGS) tb/records/crossings.toml startup trimdac hyst delay channel monitor dip --corner ss_rclow_1v98,ff_rchigh_1v98 --at vdd=1.98 --out $(OUT)/passives_1v98; \
 	echo $$(($$(date +%s) - start)) > $(OUT)/wall_s
 	$(PYTHON) tb/records/collect.py $@
 

@@ -128,7 +128,7 @@ Other targets, outside CI:
 |---|---|
 | `make layout` | Writes build/layout/hostrim_core.gds. |
 | `make core-png` | Redraws doc/hostrim_core.png from the GDS. |
-| `make crossings` | Each block's shortest bench at the crossings of the ranges, into runs/crossings/ (about 20 minutes on two workers). |
+| `make crossings` | Each block's shortest bench at the crossings of the ranges, into runs/crossings/ (about 75 minutes on five workers). |
 | `make mismatch` | 200 samples of the untrimmed offset and of the trim steps at tt, into runs/mismatch/. |
 | `make hyst-methods` | Hysteresis and the trimmed trip point at ff_hot and 125 C by two methods, into runs/hyst_methods/. |
 | `make delay-search` | The delay bench at ss_cold against the sizing search's delay, into runs/delay_search/. |
