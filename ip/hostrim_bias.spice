@@ -124,14 +124,14 @@ xmphb VBH VBH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.5
 * UVLO is high while the supply is too low for the comparator to decide. A
 * copy of the core current feeds two diodes, about 1.32 V at tt, and leaves
 * saturation below about 1.37 V (1.49 V at ss and -40 C, 1.20 V at ff and
-* 125 C); their mirror then loses to half the core current. The capacitor
-* pulls low up with the supply on a fast ramp, before the core runs.
+* 125 C); their mirror then loses to half the core current. No capacitor
+* may sit on low: one to VDD pulled it down on a falling supply, and UVLO
+* rose too late at ff and 125 C.
 xmvp sense pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; copy of xmp2
 xmvt sense sense vy VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmvn vy vy VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmvm low vy VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmvq low pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; half of xmvp
-xmvc VDD low VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; about 17 fF
 xmi1n lowb low VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmi1p lowb low VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmi2n UVLO lowb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -167,6 +167,13 @@ node only. The node then charged while the supply fell to 0 V, because VBP lags 
 and the twins conduct hard, and OUT was high for about 0.1 µs near 0.64 V. The direct input
 removed that.
 
+The first CI run on a clean clone failed dip_hold at ff_hot and code 31: OUT was high for
+6.4 ns during the fall to 0 V. A 17 fF capacitor from the monitor's comparison node to VDD,
+meant to raise UVLO on a fast ramp before the core runs, pulled that node down while the
+supply fell, so UVLO rose only at 1.03 V against 1.20 V in the dc sweep, and the comparator
+had already flipped at 1.04 V. Without the capacitor the dip and startup benches meet their
+rows at all three corners.
+
 The monitor's threshold cannot be put much below the supply at which the beta multiplier
 itself starts to lose current. A resistor from VDD into a diode stack, compared with the
 core current, was tried first in scratch dc sweeps: any threshold below that point never
