@@ -67,24 +67,35 @@ The From column names the netlist behind each figure.
 
 | Parameter | Conditions | Limit | Typical | Worst | Worst at | From |
 |---|---|---|---|---|---|---|
-| Trip-point error after trim | 20 samples, -40 and 125 C, 1.62 and 1.98 V | ±4 mV | -1.10 to 1.06 mV | -1.12 to 1.10 mV | ff, 125 C, 1.98 V | extracted core, runs/signoff/hostrim |
-| Trim range, smaller side | 27 C, 1.62 to 1.98 V | ≥ 15 mV | 16.05 mV | 15.86 mV | ff, 1.62 V | extracted core, runs/signoff/hostrim |
+| Trip-point error after trim | 20 samples, -40 and 125 C, 1.62 and 1.98 V | ±4 mV | -1.14 to 1.10 mV | -1.14 to 1.20 mV | ss, -40 C, 1.62 V | extracted core, runs/signoff/hostrim |
+| Trim range, smaller side | 27 C, 1.62 to 1.98 V | ≥ 15 mV | 16.05 mV | 15.87 mV | ff, 1.62 V | extracted core, runs/signoff/hostrim |
 | Largest trim step | 27 C, 1.62 to 1.98 V | ≤ 1.2 mV | 1.09 mV | 1.11 mV | ss, 1.8 V | extracted core, runs/signoff/hostrim |
-| Propagation delay, slower edge | 10 mV overdrive, logic-gate load, -40 and 125 C | ≤ 300 ns | 155 to 178 ns | 184 ns | ff, 125 C | extracted core, runs/signoff/hostrim |
+| Propagation delay, slower edge | 10 mV overdrive, logic-gate load, -40 and 125 C | ≤ 300 ns | 156 to 178 ns | 182 ns | ss, -40 C | extracted core, runs/signoff/hostrim |
 | Hysteresis | codes 0, 16 and 31, -40 and 125 C | 10 to 20 mV | 14.9 mV | 14.2 to 15.9 mV | ss, -40 C and ff, 125 C | extracted core, runs/signoff/hostrim |
 | Trip-point shift, 1.62 to 1.98 V | one trim code, -40 and 125 C | ≤ 2 mV | 0.00 mV | 0.02 mV | ss, 125 C | extracted core, runs/signoff/hostrim |
-| Supply current | idle, larger of OUT high and low | ≤ 40 µA | 23.4 µA | | tt only | extracted core, runs/signoff/hostrim |
-| Reference start-up | after the supply reaches 90 %, slower of a 1 µs and a 1 ms ramp | ≤ 50 µs | 0.43 µs | 0.59 µs | ss, -40 C | extracted core, runs/signoff/hostrim |
-| OUT high during power-up | VIN below the trip point, from VDD = 0.6 V on | 0 µs | 0 | 0 | all three | extracted core, runs/signoff/hostrim |
+| Supply current | idle, larger of OUT high and low | ≤ 40 µA | 24.6 µA | | tt only | extracted core, runs/signoff/hostrim |
+| Reference start-up | after the supply reaches 90 %, slower of a 1 µs and a 1 ms ramp | ≤ 50 µs | 0.50 µs | 0.67 µs | ss, -40 C | extracted core, runs/signoff/hostrim |
+| OUT high during power-up | VIN 5 mV below the rising trip point, codes 0, 16 and 31, 1 µs and 1 ms ramps, from VDD = 0.6 V on | 0 µs | 0 | 0 | all three | extracted core, runs/signoff/hostrim and runs/signoff/hostrim_monitor_fix |
+| Power-up above the trip point, wrong copies | VIN 5 mV above the rising trip point, codes 0 and 31: OUT rises once after bias and ends high | 0 | 0 | 0 | all three | extracted core, runs/signoff/hostrim and runs/signoff/hostrim_monitor_fix |
+| OUT high over supply dips | dips of 50 µs to 0, 0.6, 1.0 and 1.2 V with 1 µs edges, VIN 5 mV below the rising trip point, codes 16 and 31 | 0 µs | 0 | 0 | all three | extracted core, runs/signoff/hostrim_monitor_fix |
+| Dips after which OUT is not high again | VIN 5 mV above the rising trip point, from 40 µs after the supply returns | 0 | 0 | 0 | all three | extracted core, runs/signoff/hostrim_monitor_fix |
+| Supply monitor release | dc sweep of the supply, -40, 27 and 125 C | ≤ 1.55 V | 1.37 V at 27 C | 1.49 V | ss, -40 C | runs/signoff/hostrim |
+| Phase margin of the VGS/R loop | loop broken at the follower's gate, double injection | ≥ 45° | 65.3° | 63.9° | ff, 125 C | runs/signoff/hostrim |
 | Channel from power-up, wrong decisions | VIN across both trip points | 0 | 0 | 0 | all three | extracted core, runs/signoff/hostrim |
 | Test-mode search error | controller in d_cosim, against the best code | ≤ 1 LSB | 0 | 1 LSB | ff | extracted core, runs/signoff/hostrim |
-| Untrimmed offset sigma | mid-scale code, tt | ≤ 4 mV (stretch) | 1.26 mV over 20 samples; 1.12 mV over 200 | | tt only | extracted core, runs/signoff/hostrim and runs/mismatch |
-| Propagation delay, stretch | as the delay row | ≤ 150 ns (stretch) | 155 to 178 ns | 184 ns, missed | ff, 125 C | extracted core, runs/signoff/hostrim |
-| Model trip point against the transistors | codes 0, 4, ..., 28 and 31 | ≤ 0.5 mV | 0.010 mV | 0.013 mV | ff | model against extracted core, runs/signoff/hostrim and runs/model |
+| Untrimmed offset sigma | mid-scale code, tt | ≤ 4 mV (stretch) | 1.47 mV over 20 samples; 1.12 mV over 200 (before the supply monitor) | | tt only | extracted core, runs/signoff/hostrim and runs/mismatch |
+| Propagation delay, stretch | as the delay row | ≤ 150 ns (stretch) | 156 to 178 ns | 182 ns, missed | ss, -40 C | extracted core, runs/signoff/hostrim |
+| Model trip point against the transistors | codes 0, 4, ..., 28 and 31 | ≤ 0.5 mV | 0.011 mV | 0.013 mV | ff | model against extracted core, runs/signoff/hostrim and runs/model |
 | Controller bench, failed checks | hostrim_tmc around the typical model, TCK 1 MHz | 0 | 0 | | one run | model, runs/signoff/hostrim |
 | Controller reset test, unknown outputs | power-up and TM falling at every cycle | 0 | 0 | | one run | RTL, runs/signoff/hostrim |
 | Controller routing and DRC violations | stock OpenROAD flow, sky130hd | 0 | 0 | | one run | flow, runs/signoff/hostrim |
 | Controller setup and hold slack | slow and fast Liberty corners, 5 % derate, TCK 1 MHz | ≥ 0 ns | 9.28 ns and 0.14 ns | | one run | flow, runs/signoff/hostrim |
+
+The release run in runs/signoff/hostrim was made before a 17 fF capacitor was taken off the
+supply monitor, and its dip row read 6.4 ns of OUT high at ff, code 31. The dip and startup
+benches were run again at the three corners after that change (runs/signoff/hostrim_monitor_fix).
+The supply current includes the supply monitor and the hold, about 1.2 µA more than the third
+release.
 
 The stretch delay is missed at every corner and stands in signoff/pending, with three
 recorded attempts at it in runs/attempts. The supply

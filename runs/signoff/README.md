@@ -1,22 +1,27 @@
 # Recorded sign-off runs
 
-Each folder holds table.md and values.csv, copied unedited from build/signoff/NAME/spec/ of
-one run made on 2026-12-25. The run in hostrim was made from a tree whose circuits, benches
-and configurations are those of commit cfeb888. The other three were made from the tree of
-commit d16411a, whose circuits are the same and whose delay and channel benches differ only
+Each folder holds table.md and values.csv, copied unedited from the spec/ folder of one run.
+hostrim and hostrim_monitor_fix were made on 2026-12-26. The run in hostrim was made by CI's
+script on a clean clone of commit 6c0d8d9, before the supply monitor's capacitor was taken
+off, and its dip row failed at ff_hot. hostrim_monitor_fix holds the dip and startup benches
+run again after that change, in a clone of commit 6c0d8d9 with that one device line removed,
+whose netlists equal those of commit 65060f1 but for comments; it holds one folder for each
+of its three `signoff sim` calls. The other three were made on 2026-12-25, before the fourth
+release, from the tree of commit d16411a, whose circuits are the same and whose delay and channel benches differ only
 in the two later bench repairs (the delay transient's starting point, the rounding of the
 channel's edge count), neither of which moved a figure at the locked corners.
 
 | Folder | Command | Core | Verdict |
 |---|---|---|---|
-| hostrim | `signoff run signoff/hostrim.toml --release` | extracted | SIGNOFF PASS, 23.3 min |
+| hostrim | `bash .ci/run` on a clean clone of commit 6c0d8d9, its run of signoff/hostrim.toml | extracted | SIGNOFF FAIL: dip_hold 0.0064 µs at ff_hot, code 31; every other row met, 70.8 min for the rows, shared with other runs |
+| hostrim_monitor_fix | `signoff sim signoff/hostrim.toml dip` and `startup`, at tt, ss_cold and ff_hot, on the netlists of commit 65060f1 | extracted | rows dip_hold, dip_recovery, startup, powerup_hold and powerup_above met at the three corners |
 | hostrim_core | `signoff run signoff/hostrim_core.toml` | extracted | SIGNOFF PASS, 3.6 min |
 | hostrim_crossings | `signoff run signoff/hostrim_crossings.toml` | extracted | SIGNOFF PASS, 1.6 min |
 | schematic_core | `signoff run signoff/hostrim.toml --only spec` on a copy without the core's layout key | schematic | SIGNOFF PARTIAL, 10.4 min |
 
-In hostrim every row of the locked table was met, the release bars included, and the faults
-check passed (no_startup, dac_weight, hold_gate, tmc_keep). The stretch delay row is
-missed there and gates nothing. In schematic_core only the rows were run, before the
+In hostrim every row of the locked table was met, and every row of the project's own but
+dip_hold, and the faults check passed (no_startup, dac_weight, hold_gate, tmc_keep). The
+stretch delay row is missed there and gates nothing. In schematic_core only the rows were run, before the
 model, the logic bench and the flow had benches, so those six rows failed there and stood
 in signoff/pending at the time. The netlist column of values.csv says "schematic" for the
 runs of signoff/hostrim.toml because the reference, hysteresis source and buffer are
