@@ -135,7 +135,7 @@ oscillation, 84 mV peak on da and 29 mV on VBH within 1 µs (runs/loop_kick).
 A 46 fF gate capacitor on da (xmcap) now makes that node the dominant pole. The margin is
 65.3° at tt, 71.2° at ss_cold and 63.9° at ff_hot, with the crossover near 23 MHz, and the
 hysteresis did not move. The same kick now peaks at 1.81 mV on da and 0.53 mV on VBH and
-falls below 1 % of its peak within 26.5 and 29.4 ns (tb/records/vgsr_kick.py, runs/stability).
+falls below 1 % of its peak within 26.5 and 29.4 ns (runs/loop_kick, made by make loop-kick).
 The stability bench holds the margin as a row at every corner.
 
 ## OUT high on power-up at an end code (R6)
