@@ -1,22 +1,20 @@
 # Recorded sign-off runs
 
 Each folder holds table.md and values.csv, copied unedited from the spec/ folder of one run.
-hostrim and hostrim_monitor_fix were made on 2026-12-26. The run in hostrim was made by CI's
+hostrim, hostrim_core, hostrim_crossings and hostrim_monitor_fix were made on 2026-12-26. The run in hostrim was made by CI's
 script on a clean clone of commit 6c0d8d9, before the supply monitor's capacitor was taken
 off, and its dip row failed at ff_hot. hostrim_monitor_fix holds the dip and startup benches
 run again after that change, in a clone of commit 6c0d8d9 with that one device line removed,
 whose netlists equal those of commit 65060f1 but for comments; it holds one folder for each
-of its three `signoff sim` calls. The other three were made on 2026-12-25, before the fourth
-release, from the tree of commit d16411a, whose circuits are the same and whose delay and channel benches differ only
-in the two later bench repairs (the delay transient's starting point, the rounding of the
-channel's edge count), neither of which moved a figure at the locked corners.
+of its three `signoff sim` calls. schematic_core was made on 2026-12-25, before the fourth
+release, from the tree of commit d16411a, with the third release's circuits and benches.
 
 | Folder | Command | Core | Verdict |
 |---|---|---|---|
 | hostrim | `bash .ci/run` on a clean clone of commit 6c0d8d9, its run of signoff/hostrim.toml | extracted | SIGNOFF FAIL: dip_hold 0.0064 µs at ff_hot, code 31; every other row met, 70.8 min for the rows, shared with other runs |
 | hostrim_monitor_fix | `signoff sim signoff/hostrim.toml dip` and `startup`, at tt, ss_cold and ff_hot, on the netlists of commit 65060f1 | extracted | rows dip_hold, dip_recovery, startup, powerup_hold and powerup_above met at the three corners |
-| hostrim_core | `signoff run signoff/hostrim_core.toml` | extracted | SIGNOFF PASS, 3.6 min |
-| hostrim_crossings | `signoff run signoff/hostrim_crossings.toml` | extracted | SIGNOFF PASS, 1.6 min |
+| hostrim_core | `signoff run signoff/hostrim_core.toml`, in the same CI run as hostrim | extracted | SIGNOFF PASS, 9.6 min for the rows |
+| hostrim_crossings | `signoff run signoff/hostrim_crossings.toml`, in the same CI run as hostrim | extracted | SIGNOFF PASS, 4.1 min for the rows |
 | schematic_core | `signoff run signoff/hostrim.toml --only spec` on a copy without the core's layout key | schematic | SIGNOFF PARTIAL, 10.4 min |
 
 In hostrim every row of the locked table was met, and every row of the project's own but
