@@ -10,4 +10,5 @@ xchannel VDD VSS VIN VREF vbp vbh ibn uvlo D4 D3 D2 D1 D0 TM OUT hostrim_channel
 cvbp vbp VSS 15f
 cvbh vbh VSS 10f
 cibn ibn VSS 10f
+cuvlo uvlo VSS 10f
 .ends hostrim_analog

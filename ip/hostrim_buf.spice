@@ -9,7 +9,7 @@ xrp1 rel VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.5
 xrp2 rel VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrn1 rel IBN rn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=9.5 ad=0.12 as=0.12 pd=1.42 ps=1.42      ; 70 nA at tt, 0.6 of the twins at ff and 125 C
 xrn2 rn IBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=9.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrr rel UVLO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrr rel UVLO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42      ; empties rel within nanoseconds
 xrc VSS rel VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=14 ad=1.45 as=1.45 pd=10.58 ps=10.58        ; about 0.6 pF of gate
 xhn hold rel VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhp hold rel VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
