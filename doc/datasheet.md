@@ -79,8 +79,8 @@ The From column names the netlist behind each figure.
 | Power-up above the trip point, wrong copies | VIN 5 mV above the rising trip point, codes 0 and 31: OUT rises once after bias and ends high | 0 | 0 | 0 | all three | extracted core, runs/signoff/hostrim and runs/signoff/hostrim_monitor_fix |
 | OUT high over supply dips | dips of 50 µs to 0, 0.6, 1.0 and 1.2 V with 1 µs edges, VIN 5 mV below the rising trip point, codes 16 and 31 | 0 µs | 0 | 0 | all three | extracted core, runs/signoff/hostrim_monitor_fix |
 | Dips after which OUT is not high again | VIN 5 mV above the rising trip point, from 40 µs after the supply returns | 0 | 0 | 0 | all three | extracted core, runs/signoff/hostrim_monitor_fix |
-| Supply monitor release | dc sweep of the supply, -40, 27 and 125 C | ≤ 1.55 V | 1.37 V at 27 C | 1.49 V | ss, -40 C | runs/signoff/hostrim |
-| Phase margin of the VGS/R loop | loop broken at the follower's gate, double injection | ≥ 45° | 65.3° | 63.9° | ff, 125 C | runs/signoff/hostrim |
+| Supply monitor release | dc sweep of the supply, -40, 27 and 125 C | ≤ 1.55 V | 1.37 V at 27 C | 1.49 V | ss, -40 C | reference as schematic, runs/signoff/hostrim |
+| Phase margin of the VGS/R loop | loop broken at the follower's gate, double injection | ≥ 45° | 65.3° | 63.9° | ff, 125 C | reference as schematic, runs/signoff/hostrim |
 | Channel from power-up, wrong decisions | VIN across both trip points | 0 | 0 | 0 | all three | extracted core, runs/signoff/hostrim |
 | Test-mode search error | controller in d_cosim, against the best code | ≤ 1 LSB | 0 | 1 LSB | ff | extracted core, runs/signoff/hostrim |
 | Untrimmed offset sigma | mid-scale code, tt | ≤ 4 mV (stretch) | 1.47 mV over 20 samples; 1.12 mV over 200 (before the supply monitor) | | tt only | extracted core, runs/signoff/hostrim and runs/mismatch |
