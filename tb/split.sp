@@ -44,9 +44,8 @@ save i(vref_supply) i(vch_supply) v(out)
 save @m.xbias.xmibn.msky130_fd_pr__pfet_01v8[id]
 save @m.xbias.xmnp.msky130_fd_pr__nfet_01v8[id]
 save @m.xbias.xmpha.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xbias.xmphb.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 50n 300u
-let taps = abs(@m.xbias.xmibn.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xmnp.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xbias.xmpha.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xbias.xmphb.msky130_fd_pr__pfet_01v8_lvt[id])
+let taps = abs(@m.xbias.xmibn.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xmnp.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xbias.xmpha.msky130_fd_pr__pfet_01v8_lvt[id])
 let iref = -i(vref_supply) - taps
 let ich = -i(vch_supply) + taps
 meas tran ref_low avg iref from=15u to=20u
