@@ -4,6 +4,7 @@ hostrim rising trip-point error after one trim at 27 C and 1.8 V
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vdd=1.8 vref=1.1
+.param target=0
 vdd vdd 0 {vdd}
 vref vrefs 0 {vref}
 vin vins 0 dc {vref} pwl(0 {vref} 1u {vref})
@@ -19,15 +20,20 @@ xfix vdd 0 vins vrefs c4 c3 c2 c1 c0 ctm out hostrim_fixture
 btemp tk 0 v=temper
 rtemp tk 0 1meg
 
+* The tester's wanted trip point lies target mV from VREF, which stands for
+* a part whose native offset is that much.
+vwant want vrefs {target*1m}
+rwant want 0 1meg
+
 .control
-save v(out) v(vdd) v(vrefs) v(tk)
+save v(out) v(vdd) v(tk) v(want)
 op
 let corner_temp = v(tk)
 let row_supply = v(vdd)
-let reference = v(vrefs)
+let wanted = v(want)
 set corner_temp = $&corner_temp
 set row_supply = $&row_supply
-set reference = $&reference
+set wanted = $&wanted
 
 * TRIM AT 27 C AND 1.8 V
 * The tester applies VIN half a nominal LSB (0.525 mV) above the wanted
@@ -35,7 +41,7 @@ set reference = $&reference
 option temp=27
 alter vdd dc = 1.8
 alter vtm dc = 1.8
-let applied = $reference + 0.000525
+let applied = $wanted + 0.000525
 alter vin dc = $&applied
 set found = 0
 foreach weight 16 8 4 2 1
@@ -79,8 +85,8 @@ option temp=$corner_temp
 alter vdd dc = $row_supply
 let half = $row_supply / 2
 set threshold = $&half
-let low = $reference - 0.04
-let high = $reference + 0.03
+let low = $wanted - 0.04
+let high = $wanted + 0.03
 dc vin $&low $&high 0.0005
 meas dc located when v(out)=$threshold rise=1
 set located = $&located
@@ -92,9 +98,9 @@ set dwell = 8u
 let first = $located - 0.3m
 set first = $&first
 let pw = vector(4 * $levels + 4)
-let pw[1] = $reference - 0.04
+let pw[1] = $wanted - 0.04
 let pw[2] = 5u
-let pw[3] = $reference - 0.04
+let pw[3] = $wanted - 0.04
 let k = 0
 while k < $levels
   let pw[4*k+4] = 5u + k*$dwell + 10n
@@ -113,7 +119,7 @@ meas tran flip when outn=0.5 rise=1
 let flipped = floor((flip - 5u) / $dwell)
 if start_level < 0.5
   if flipped > 0
-    let trip_error_mv = 1000 * ($first + (flipped - 0.5) * $pitch - $reference)
+    let trip_error_mv = 1000 * ($first + (flipped - 0.5) * $pitch - $wanted)
     print trip_error_mv
   end
 end
