@@ -7,7 +7,7 @@ second reading of the plan added two cases (S1 and S2). The first release was th
 netlist by netlist, with its own decks rerun at tt and at the crossings (R1 to R5), and the
 plan for the drawn core was read against the sign-off rules (P1 to P5). The three releases
 as built were read again, with held-out runs and a small-signal check of the reference (R6,
-R8 and R9). The table keeps each
+R8 and R9), and so was the first part of the fourth release (R10 and R15). The table keeps each
 failing case, its severity, the fix or the reason for none, and the test or run of this
 project that covers it.
 
@@ -185,10 +185,10 @@ project that covers it.
      - blocking
      - The hold's release node charges only while two DAC unit twins outrun a copy of
        IBN, then a 0.6 pF gate capacitor adds about 8 µs (doc/failures.md).
-     - Row powerup_hold at codes 0, 16 and 31 with VIN 5 mV below each code's rising trip
-       point, on 1 µs and 1 ms ramps, and row powerup_above at codes 0 and 31 with VIN
-       5 mV above it, at every corner. The planted fault hold_gate (twins' gates on VSS)
-       fails powerup_hold.
+     - Row powerup_hold at codes 0, 16, 24 and 31 with VIN 2 mV below each code's rising
+       trip point, on 1 µs and 1 ms ramps, and row powerup_above at codes 0 and 31 with
+       VIN 2 mV above it, at every corner. The planted fault hold_gate (twins' gates on
+       VSS) fails row powerup_release.
    * - R8
      - The VGS/R loop of the hysteresis reference had 42 dB of loop gain and a phase
        margin of about 0° at tt (crossover near 100 MHz). A 50 nA, 2 ns kick into its
@@ -210,8 +210,27 @@ project that covers it.
        ss and -40 C, 1.20 V at ff and 125 C). UVLO forces OUT low and empties the hold's
        release capacitor, so each return of the supply waits for the DAC again.
      - Rows dip_hold and dip_recovery on the dip bench (dips to 0, 0.6, 1.0 and 1.2 V at
-       codes 16 and 31, at every corner), and row monitor_threshold (UVLO released below
-       1.55 V at -40, 27 and 125 C).
+       codes 0, 16 and 31 with VIN 2 mV inside the band, at every corner), and row
+       monitor_threshold (UVLO released below 1.55 V at -40, 27 and 125 C).
+   * - R10
+     - The hold's two twins were written out as 0.5 × 16 µm devices. With DR9's unit of
+       two 0.5 × 20 µm sources in series each carried about 2.5 units, and at code 31 with
+       VIN 2 mV below the trimmed rising trip point OUT was high for 1989 µs of 2 ms on a
+       1 µs ramp at tt and 1987 µs at ss and -40 C (schematic core).
+     - blocking for DR9's unit
+     - The twins are instances of hostrim_dac_unit with the switch on, so the release
+       follows any unit. With the stacked unit the 1 µs ramp then stays low at tt and
+       ss_cold. Its 1 ms ramp at tt still latches near 1.375 V, where that unit's trip
+       point at code 31 sits 2 to 3 mV low (doc/failures.md).
+     - Rows powerup_hold and powerup_above, dip_hold and dip_recovery with VIN 2 mV
+       inside the band, and row powerup_release with the planted fault hold_gate.
+   * - R15
+     - CI took 2360 s on eight cores. The faults took 977 s of it, mostly hold_gate,
+       which reran the four-channel 2 ms startup bench at every corner.
+     - serious
+     - hold_gate aims at row powerup_release, one channel at code 31 on a 1 µs ramp for
+       25 µs, which runs in under a minute a corner.
+     - CI's printed time.
    * - P1
      - The core's configuration of kind analog, listing the other blocks with no layout,
        would fail its row on every run.

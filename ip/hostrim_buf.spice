@@ -1,3 +1,5 @@
+.include hostrim_dac_unit.spice
+
 .subckt hostrim_buf VDD VSS CO IBN VBP UVLO OUT
 
 * POWER-UP HOLD
@@ -5,8 +7,10 @@
 * for VBP and not for IBN alone. Its capacitor then adds about 8 us, by which
 * the DAC and the first stage have settled. UVLO empties it at once, so the
 * same delay follows every supply dip.
-xrp1 rel VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58     ; two DAC unit twins, 140 nA at tt
-xrp2 rel VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The twins are DAC units with their switches on, so a change to the unit
+* moves the release with the DAC's own current.
+xrp1 VDD VBP VSS rel hostrim_dac_unit      ; two DAC units, 140 nA at tt
+xrp2 VDD VBP VSS rel hostrim_dac_unit
 xrn1 rel IBN rn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=9.5 ad=0.12 as=0.12 pd=1.42 ps=1.42      ; 70 nA at tt, 0.6 of the twins at ff and 125 C
 xrn2 rn IBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=9.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrr rel UVLO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42      ; empties rel within nanoseconds

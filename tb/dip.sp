@@ -27,8 +27,8 @@ xfix VDD 0 VINS VREFS c4 c3 c2 c1 c0 CTM OUT hostrim_fixture
 
 * INPUTS
 * VREF keeps its level through the dips, as an outside reference would.
-* VIN sits 5 mV below the rising trip point in one copy, inside the
-* hysteresis band, and 5 mV above it in the other. Both offsets are set
+* VIN sits 2 mV below the rising trip point in one copy, inside the
+* hysteresis band, and 2 mV above it in the other. Both offsets are set
 * once the trip point is known.
 vref vrefs 0 {vref}
 vtrip trip vrefs dc 0                 ; rising trip point - VREF
@@ -111,8 +111,8 @@ let trip = ($low + $high) / 2
 let trip_mv = 1000 * trip
 print trip_mv
 alter vtrip dc = $&trip
-alter vbelow dc = -0.005
-alter vabove dc = 0.005
+alter vbelow dc = -0.002
+alter vabove dc = 0.002
 
 tran 0.1u 950u 0 0.5u
 

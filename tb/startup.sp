@@ -28,10 +28,10 @@ xfix VDD 0 VINS VREFS c4 c3 c2 c1 c0 CTM OUT hostrim_fixture
 .ends channel_at_code
 
 * INPUTS
-* VIN sits 5 mV below the rising trip point in the copies that must stay
+* VIN sits 2 mV below the rising trip point in the copies that must stay
 * low, inside the hysteresis band, where a false high during power-up
-* latches. The other copies sit 5 mV above it. Both offsets are set in
-* .control once the trip point is known.
+* latches and a late release shows. The other copies sit 2 mV above it.
+* Both offsets are set in .control once the trip point is known.
 vref vrefs 0 {vref}
 vtrip trip vrefs dc 0                 ; rising trip point - VREF
 vbelow vin_below trip dc 0
@@ -105,8 +105,8 @@ let trip = ($low + $high) / 2
 let trip_mv = 1000 * trip
 print trip_mv
 alter vtrip dc = $&trip
-alter vbelow dc = -0.005
-alter vabove dc = 0.005
+alter vbelow dc = -0.002
+alter vabove dc = 0.002
 
 tran 0.1u 2m 0 0.5u
 

@@ -178,3 +178,35 @@ The monitor's threshold cannot be put much below the supply at which the beta mu
 itself starts to lose current. A resistor from VDD into a diode stack, compared with the
 core current, was tried first in scratch dc sweeps: any threshold below that point never
 tripped at 125 C, because the comparison current collapsed faster than the resistor's.
+
+## Hold that did not follow the DAC unit (R10)
+The hold's two twins were written out as 0.5 × 16 µm devices on VBP. With a DAC unit of two
+0.5 × 20 µm sources in series, the eight-unit VBP diode sits further below VDD, each
+written-out twin carried about 2.5 units, and rel charged while the heavier VBP line still
+settled. In a scratch copy with that unit, the startup bench at code 31 with VIN 2 mV below
+the trimmed rising trip point had OUT high on the 1 µs ramp for 1989.2 µs of 2 ms at tt and
+1986.9 µs at ss_cold (schematic core). The twins are now instances of hostrim_dac_unit with
+the switch on, so each carries one unit of whatever unit is drawn, and the same copy kept
+OUT low on the 1 µs ramp at both corners.
+
+The 1 ms ramp at tt still read 1236 µs in that copy (1240 µs before). The stacked unit,
+not the hold, causes it. Its rising trip point at code 31 sits 2.1 mV below the 1.8 V value
+at a 1.42 V supply and 3.1 mV below at 1.38 V, against 0.4 and 0.5 mV with today's unit. On
+the slow ramp the hold lets go just above the monitor's 1.37 V, and OUT rose at 764 µs,
+near 1.375 V, and latched. That unit needs more headroom, or the comparator a higher
+supply before release, before it can land.
+
+The power-up and dip rows now put VIN 2 mV inside the band, where a late release shows.
+The hold's planted fault reran the four-channel 2 ms startup bench at every corner and
+code, and now aims at a row of its own, one channel at code 31 on a 1 µs ramp for 25 µs.
+With the stacked unit that row read 14.2 µs at tt and 11.9 µs at ss_cold with the old
+twins, and 0 with the new ones.
+
+At 2 mV two rows fail at ff_hot, with the old twins as with the new. On the 1 ms ramp at
+code 31 the hold lets go at 1.213 V, just above the monitor's 1.20 V, where the rising trip
+point sits 2.4 mV below its 1.98 V value, so OUT rises at the release and latches
+(powerup_hold, 1387 µs). On the 1 µs fall to 1.2 V, CO falls with the supply, and UVLO rises
+only 0.1 µs after the supply has arrived, so OUT is high for 19 to 52 ns at codes 0, 16 and
+31 (dip_hold). The hold cannot mend either, since the DAC carries its current in both. They
+need the monitor to hold the comparator at ff and 125 C up to about 1.4 V, where the trip
+point at code 31 is 1.2 mV low (2.1 mV at 1.3 V).
