@@ -36,8 +36,12 @@ xmss su nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 xmsu pg su VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * COMPARATOR BIAS
-* The output width is set by the sizing search (IBIAS at the typical corner).
-xmibn IBN pg VDD VDD sky130_fd_pr__pfet_01v8 w={bias_w_ibn} l=4 ad={bias_w_ibn*0.29} as={bias_w_ibn*0.29} pd={2*bias_w_ibn+0.58} ps={2*bias_w_ibn+0.58}
+* bias_w_ibn is the search's width for one device carrying M7's current, and
+* two in series carry IBN, half of it. One device at half the width gave 8 to
+* 18 % more, as the pfet_01v8 threshold rises with width. The plain series
+* pair gave 3.4 to 3.7 % less at all three corners, so both are 3.5 % wider.
+xmibn IBN pg ibns VDD sky130_fd_pr__pfet_01v8 w={1.035*bias_w_ibn} l=4 ad={0.3*bias_w_ibn} as={0.3*bias_w_ibn} pd={2.07*bias_w_ibn+0.58} ps={2.07*bias_w_ibn+0.58}
+xmibns ibns pg VDD VDD sky130_fd_pr__pfet_01v8 w={1.035*bias_w_ibn} l=4 ad={0.3*bias_w_ibn} as={0.3*bias_w_ibn} pd={2.07*bias_w_ibn+0.58} ps={2.07*bias_w_ibn+0.58}
 
 * DAC REFERENCE
 * The LSB is I_lsb / gm1. The core current follows the resistor fully and gm1

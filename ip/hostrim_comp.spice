@@ -15,9 +15,14 @@ xm3 XA XA VDD VDD sky130_fd_pr__pfet_01v8_lvt w={comp_w3} l={comp_l3} ad={comp_w
 xm4 XB XA VDD VDD sky130_fd_pr__pfet_01v8_lvt w={comp_w3} l={comp_l3} ad={comp_w3*0.29} as={comp_w3*0.29} pd={2*comp_w3+0.58} ps={2*comp_w3+0.58}
 
 * TAIL AND BIAS DIODE
-* M5 over M8 sets the tail at about four times IBN, as the search chose.
+* The tail sits at about four times M7's current, as the search chose.
+* M8 takes half of M7's current at M7's gate voltage, with half its W/L and
+* its gate area: the width over sqrt(2) and the length times sqrt(2). At
+* half the width and the same length, the kit's nfet_01v8 needs 6 to 10 mV
+* more gate voltage at the same density, which raised M5, M7 and the
+* replica's tail by 5 to 13 %.
 xm5 tail IBN VSS VSS sky130_fd_pr__nfet_01v8 w={comp_w5} l={comp_l5} ad={comp_w5*0.29} as={comp_w5*0.29} pd={2*comp_w5+0.58} ps={2*comp_w5+0.58}
-xm8 IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 w={comp_w7} l={comp_l7} ad={comp_w7*0.29} as={comp_w7*0.29} pd={2*comp_w7+0.58} ps={2*comp_w7+0.58}
+xm8 IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 w={comp_w7/sqrt(2)} l={comp_l7*sqrt(2)} ad={comp_w7*0.205} as={comp_w7*0.205} pd={sqrt(2)*comp_w7+0.58} ps={sqrt(2)*comp_w7+0.58}
 
 * BIAS DECOUPLING
 * CO swings the full supply across M7's gate-drain capacitance into IBN, which
@@ -30,8 +35,7 @@ xmc3 VSS IBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps
 xmc4 VSS IBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * SECOND STAGE
-* M7 is M8's twin, so the second stage sinks IBN. M6 is the search's trade of
-* delay against area.
+* M7 sinks twice IBN. M6 is the search's trade of delay against area.
 xm6 CO XB VDD VDD sky130_fd_pr__pfet_01v8_lvt w={comp_w6} l={comp_l6} ad={comp_w6*0.29} as={comp_w6*0.29} pd={2*comp_w6+0.58} ps={2*comp_w6+0.58}
 xm7 CO IBN VSS VSS sky130_fd_pr__nfet_01v8 w={comp_w7} l={comp_l7} ad={comp_w7*0.29} as={comp_w7*0.29} pd={2*comp_w7+0.58} ps={2*comp_w7+0.58}
 .ends hostrim_comp

@@ -56,7 +56,7 @@ def instances(path, scope=None):
         if not words or not words[0].lower().startswith("x") or " w=" not in line:
             continue
         values = dict(word.split("=", 1) for word in words if "=" in word)
-        size = [eval(values[key].strip("{}"), {}, dict(scope or {})) for key in ("w", "l")]
+        size = [eval(values[key].strip("{}"), {"sqrt": math.sqrt}, dict(scope or {})) for key in ("w", "l")]
         found[words[0].lower()] = (next(word for word in words if "__" in word), *size)
     return found
 
@@ -492,11 +492,14 @@ def main():
     # TAIL, BIAS DIODE AND SECOND-STAGE SINK
     # M5 stays one finger as simulated. Four 3 um fingers carried 12 % less tail current at
     # the same gate voltage (the narrow-width bins), which raised the extracted LSB past 1.2 mV.
+    # M8 has its own island beside M7, source on the left as in M7, since the two differ in size.
     _, w5, l5 = comp["xm5"]
     _, w7, l7 = comp["xm7"]
-    mirror = [w7, "IBN", ("IBN", l7), "VSS", ("IBN", l7), "CO"]
+    _, w8, l8 = comp["xm8"]
+    diode = [w8, "VSS", ("IBN", l8), "IBN"]
+    sink = [w7, "VSS", ("IBN", l7), "CO"]
     tail = [w5, "VSS", ("IBN", l5), "tail"]
-    _, strap_top = row(0, y, [mirror, tail], ["IBN", "CO", "tail", "VSS"], "n")
+    _, strap_top = row(0, y, [diode, sink, tail], ["IBN", "CO", "tail", "VSS"], "n")
     y = strap_top + 1.3
 
     # INPUT PAIR, ABBA OVER BAAB

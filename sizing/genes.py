@@ -4,13 +4,13 @@ NAMES = ("w1", "l1", "w3", "l3", "w5", "l5", "w6", "l6", "w7", "l7", "ibias")
 LOWER = np.array([2.0, 0.5, 1.0, 1.0, 1.0, 1.0, 1.0, 0.5, 1.0, 1.0, 1.0])
 UPPER = np.array([40.0, 4.0, 20.0, 8.0, 20.0, 8.0, 20.0, 4.0, 20.0, 8.0, 8.0])
 
-IBN_WIDTH_PER_UA = 3.92  # um of the reference's output device per uA into M8
+IBN_WIDTH_PER_UA = 3.92  # um of one reference output device per uA into M7, twice IBN
 GRID_UM = 0.01
 
 PARAMS = ("comp_w1", "comp_l1", "comp_w3", "comp_l3", "comp_w5", "comp_l5",
           "comp_w6", "comp_l6", "comp_w7", "comp_l7", "bias_w_ibn")
 
-# Matched pairs count twice (M1 = M2, M3 = M4, M7 = M8)
+# Matched pairs count twice (M1 = M2, M3 = M4), and M8 has M7's gate area
 DEVICES = (("w1", "l1", 2), ("w3", "l3", 2), ("w5", "l5", 1), ("w6", "l6", 1), ("w7", "l7", 2))
 
 

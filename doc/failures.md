@@ -210,3 +210,16 @@ only 0.1 µs after the supply has arrived, so OUT is high for 19 to 52 ns at cod
 31 (dip_hold). The hold cannot mend either, since the DAC carries its current in both. They
 need the monitor to hold the comparator at ff and 125 C up to about 1.4 V, where the trip
 point at code 31 is 1.2 mV low (2.1 mV at 1.3 V).
+
+## Bias diode at half width (R11)
+IBN was halved to fit a second channel, with every current that mirrors it kept. With M8 at
+half of M7's width and the same length, the kit's nfet_01v8 needed 6 to 10 mV more gate
+voltage at the same current density, and the tail, M7 and the replica's tail rose by 5 to
+13 % over the three corners. A single reference output device at half the width gave 8 to
+18 % more than half of the earlier IBN. M8 now has half of M7's W/L at M7's gate area, with
+the width divided and the length multiplied by √2, and the output is two devices in series.
+The series pair alone gave 3.4 to 3.7 % less than half at every corner, so both are 3.5 %
+wider than the sizing search's width. IBN, M5, M7 and the replica's tail then stay within
+0.8 % of their earlier values at the three corners. M8 and the series pair drift with
+temperature the same way, so the mirrors move by up to 2.9 % with ss at 125 C and ff at
+-40 C.
