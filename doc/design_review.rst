@@ -6,8 +6,10 @@ requirements, and each fault that could be shown was recorded with its failing c
 second reading of the plan added two cases (S1 and S2). The first release was then read
 netlist by netlist, with its own decks rerun at tt and at the crossings (R1 to R5), and the
 plan for the drawn core was read against the sign-off rules (P1 to P5). The three releases
-as built were read again, with held-out runs and a small-signal check of the reference (R6,
-R8 and R9), and so was the first part of the fourth release (R10 and R15). The table keeps each
+as built were read again, with held-out runs and a small-signal check of the reference (R6
+to R9), and so was the first part of the fourth release (R10 to R15). The plan for the
+temperature-flat trim and the second channel was read against the built netlists (P6 to
+P9). The table keeps each
 failing case, its severity, the fix or the reason for none, and the test or run of this
 project that covers it.
 
@@ -189,6 +191,20 @@ project that covers it.
        trip point, on 1 µs and 1 ms ramps, and row powerup_above at codes 0 and 31 with
        VIN 2 mV above it, at every corner. The planted fault hold_gate (twins' gates on
        VSS) fails row powerup_release.
+   * - R7
+     - The DAC reference drove the pair's replica with a PTAT step, so the LSB was
+       proportional to absolute temperature (0.89 mV at ss and -40 C, 1.08 mV at tt, 1.36 mV
+       at ff and 125 C) while the native offset hardly drifts. Trimmed against VREF - 15 mV a
+       part landed on code 2 and read -4.32 mV at 125 C at tt and -4.46 mV at ss, and against
+       VREF + 15 mV +4.38 mV at ss.
+     - serious
+     - The replica's gates sit across the top of a divider from a substrate PNP's emitter,
+       whose base is lifted by a PTAT drop, with a PTAT current drawn from the divider. VEB
+       and the PTAT parts cancel their slopes, and the ratio counts the replica's law. The
+       LSB stays within 1 % of its 27 C value from -40 to 125 C (doc/failures.md).
+     - Rows lsb_drift (±2 % at -40 and 125 C, every corner and both passive crossings) and
+       trip_error_range (tester target VREF ± 15 mV, every corner, -40 and 125 C, 1.62 and
+       1.98 V), with stretch rows at ±1 mV for it and for trip_error.
    * - R8
      - The VGS/R loop of the hysteresis reference had 42 dB of loop gain and a phase
        margin of about 0° at tt (crossover near 100 MHz). A 50 nA, 2 ns kick into its
@@ -224,6 +240,42 @@ project that covers it.
        point at code 31 sits 2 to 3 mV low (doc/failures.md).
      - Rows powerup_hold and powerup_above, dip_hold and dip_recovery with VIN 2 mV
        inside the band, and row powerup_release with the planted fault hold_gate.
+   * - R11
+     - With the reference and the channel on separate supplies at tt, the shared reference
+       drew 7.19 µA and a channel with its taps (IBN, the VBP diode and the VBH diodes)
+       17.46 µA, so a dual would draw 42.1 µA before the flat LSB's branch, against the
+       specification's 40 µA.
+     - serious
+     - The replica runs at a sixteenth of the pair, the VGS/R branch and its VBH diode at
+       half their current, the start-up pull-up at half, and IBN at half with M8 at half
+       of M7's W/L (doc/failures.md). The shared reference reads 6.07 µA and a channel with
+       its taps 15.35 µA.
+     - Rows reference_current (7.0 µA) and channel_current (15.5 µA) on the split-supply
+       bench; the locked supply_current row.
+   * - R12
+     - The stability bench judged a fixed list of two loops, so a second VGS/R loop added
+       for the flat LSB would have gone unjudged, and Gear at 0.5 µs steps hides a 100 MHz
+       ring.
+     - serious
+     - The flat step is built without feedback: the PNP is fed by a current and the divider
+       is passive. The reference keeps two loops, the VGS/R loop and the beta multiplier,
+       and the stability bench lists both.
+     - Row stability. runs/loop_kick, rerun for the VGS/R loop at half current.
+   * - R13
+     - A trim code changed while OUT is in use, 15 to 16 with OUT high and VIN about 2.9 mV
+       above the falling trip point at tt (5.4 mV at ff and 125 C), dips VBP by 12 mV,
+       kicks the input and latches OUT low.
+     - minor
+     - TRIM is static in use. The datasheet is to say how long OUT must be masked after a
+       change, from a recorded run.
+     - Not covered yet: the glitch record is the next part of the fourth release.
+   * - R14
+     - The supply monitor's threshold had a σ of 20 to 27 mV over mismatch, with 1.538 V
+       at ss and -40 C, because its comparison ran at 1.44 to 1 rather than 2 to 1.
+     - serious
+     - See doc/failures.md, Supply monitor over mismatch.
+     - Rows monitor_threshold_samples and monitor_floor over 20 samples, and
+       monitor_threshold at its nominal corners.
    * - R15
      - CI took 2360 s on eight cores. The faults took 977 s of it, mostly hold_gate,
        which reran the four-channel 2 ms startup bench at every corner.
@@ -265,3 +317,30 @@ project that covers it.
      - The repairs stayed out of the comparator and the DAC, whose netlists were frozen
        before drawing. The layout script reads its sizes from ip/.
      - LVS of hostrim_core in CI.
+   * - P6
+     - DR9's unit of two 0.5 × 20 µm sources in series was checked only at 27 C, and its
+       overdrive is about 1.6 times today's, rising at 125 C.
+     - minor
+     - Check it with mismatch samples at codes 0 and 31 at 125 C before the array is
+       redrawn; a wider unit keeps the step's σ with less overdrive.
+     - Not covered yet: the next part of the fourth release draws the unit. Rows
+       trip_error_range at 125 C hold today's unit.
+   * - P7
+     - In a dual, TM rising with TRIM0 = 31 switches 31 units of channel 0 off at once and
+       kicks a shared VBP line, about 4 mV of channel 1's trip point at TRIM1 = 0.
+     - serious
+     - Each channel gets its own VBP and VBH diodes, fed from the shared currents.
+     - Not covered yet: the crosstalk rows of the fifth release (pending second_channel).
+   * - P8
+     - In a dual, TM would gate the hysteresis of both channels, so channel 1 would lose its
+       state inside the band during a search on channel 0.
+     - serious
+     - Each channel's TM port is driven by TM and its own select.
+     - Not covered yet: the crosstalk rows of the fifth release (pending second_channel).
+   * - P9
+     - A dual at 44 µA would pass a row of 48 µA and miss the specification's 40 µA.
+     - serious
+     - The dual is held to 40 µA at tt with about 38 µA budgeted, and new reference
+       branches stay near 1 µA.
+     - Rows reference_current and channel_current today; the dual's supply-current row in
+       the fifth release.

@@ -223,3 +223,44 @@ wider than the sizing search's width. IBN, M5, M7 and the replica's tail then st
 0.8 % of their earlier values at the three corners. M8 and the series pair drift with
 temperature the same way, so the mirrors move by up to 2.9 % with ss at 125 C and ff at
 -40 C.
+
+## Trim correction proportional to absolute temperature (R7)
+The DAC reference drove the pair's replica with n·UT·ln 3, so the LSB followed absolute
+temperature (0.89 mV at ss and -40 C, 1.36 mV at ff and 125 C) while the native offset it
+cancels hardly drifts. Each code of correction moved the trimmed trip point by about 0.28 mV
+at 125 C, and a part trimmed against VREF ± 15 mV missed ±4 mV at 125 C. The step is now the
+top of a divider from the emitter of a substrate PNP (sky130_fd_pr__pnp_05v5_W0p68L0p68)
+whose base sits on a PTAT drop, with a PTAT current drawn out of the divider. VEB falls as
+the two PTAT parts rise, and both parts are ratios of res_high_po, so the step follows
+neither the resistor nor the MOS corner. A step built from a VGS/R current instead would
+have carried the MOS threshold's spread into the LSB, about ±6 % between ss and ff.
+
+Four things were found on the way, each by the LSB bench at -40, 27 and 125 C:
+- The step must be slightly PTAT, not flat. The replica's law compresses a large step less
+  at high temperature, and with a flat step the LSB fell 7 % from 27 to 125 C.
+- The replica's gates first sat on a diode lift, whose VGS and VEB both fall with
+  temperature. Their common level moved from 1.42 V at -40 C to 0.93 V at 125 C, the
+  replica's tail left saturation when hot, and the LSB dropped 5 % more there. The lift is
+  now a PTAT drop, so the common level stays near 1.15 V, as the pair's does at VREF.
+- The PTAT current out of the divider was first one narrow device mirrored from the 1 µm
+  core diode. The narrow device's current rose 10 % more than the core's between tt and ff.
+  It is now a stack of the core diode's own twins.
+- With the replica at a sixteenth, the difference diode at 1 µm width sat in another width
+  bin from the DAC mirror xmnp, and the LSB moved 10 % between ss and ff. The diode is two
+  2 µm devices in series, as wide as before.
+
+A wrong node name also cost a run. The new start-up pull-up stack and the PTAT stack both
+used sp1 to sp3, which joined them, and the LSB read 0.86 mV at tt. The pull-up's nodes are
+now su1 to su3. A count of each node's connections in hostrim_bias, made by a scratch script
+after the fix, found every internal node on two devices or more and no stack node on more
+than two.
+
+## Shared reference over its share of a dual (R11, reference side)
+On separate supplies at tt the shared part of the reference drew 7.19 µA, most of it in the
+pair's replica (2.77 µA), the supply monitor (1.22 µA), the core (1.45 µA) and the PTAT step
+(0.99 µA). The replica now runs at a sixteenth of the pair, one finger a side, with its tail
+two half-width devices in series so that it stays in M5's width bin. The start-up pull-up
+is four 0.42/20 µm devices in series, 0.13 µA once the core runs. The VGS/R branch of the
+hysteresis reference runs at half its current with a 900 kΩ string and half the PTAT part,
+and one VBH diode carries it, so IH is unchanged. Its loop keeps 54.6 to 61.0° of margin. The
+shared part reads 6.07 µA and a channel with its taps 15.35 µA.
