@@ -167,17 +167,21 @@ xmnh2 nh nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 xmpha VBH VBH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; twin of the hysteresis source
 
 * SUPPLY MONITOR
-* UVLO is high while the supply is too low for the comparator to decide. A
-* copy of the core current feeds two diodes, about 1.32 V at tt, and leaves
-* saturation below about 1.37 V (1.49 V at ss and -40 C, 1.20 V at ff and
-* 125 C); their mirror then loses to half the core current. No capacitor
-* may sit on low: one to VDD pulled it down on a falling supply, and UVLO
-* rose too late at ff and 125 C.
-xmvp sense pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; copy of xmp2
-xmvt sense sense vy VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; two diodes, short for a sharp VGS
-xmvn vy vy VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmvm low vy VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; mirror of the lower diode
-xmvq low pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; half of xmvp
+* UVLO is high while the supply is too low for the comparator to decide.
+* xmvl holds shift one VGS below VDD, and xmvs pulls low down against xmvq
+* once shift is a second VGS above ground. UVLO falls when the supply passes
+* the two VGS, about 1.36 V at tt (1.47 V at ss and -40 C, 1.22 V at ff and
+* 125 C). Both VGS carry mirrored core currents, and most of the threshold's
+* sigma of about 7 mV comes from the core's own mismatch.
+* Only xmvk pulls shift down on a falling supply, so the sensor's gate is
+* kept small. At 0.8 V/us UVLO rises about 60 mV below its dc threshold.
+* No capacitor may sit on low: one to VDD pulled it down on a falling
+* supply, and UVLO rose too late at ff and 125 C.
+xmvl VDD VDD shift VSS sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58    ; first VGS, large for matching
+xmvk shift nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; half of xmn1, about 0.4 uA
+xmvs low shift foot VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; second VGS, small gate for a fast fall
+xmvf foot nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; twice xmn1, so xmvs cannot pull low down while the core is off
+xmvq low pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; a quarter of xmp2, about 0.24 uA
 xmi1n lowb low VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmi1p lowb low VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmi2n UVLO lowb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
