@@ -10,17 +10,23 @@ trim the rising trip point must stay within ±4 mV of VREF from -40 to 125 C and
 The comparator is a two-stage open-loop Miller OTA without a compensation capacitor. Its
 nfet_01v8 input pair is loaded by a low-threshold PMOS mirror. A 5-bit binary-weighted PMOS
 current DAC injects code × I_lsb into one load branch (XA) against a fixed 16 × I_lsb in the
-other (XB), which moves the trip point by about 1.07 mV a code. A switched current source
+other (XB), which moves the trip point by about 1.05 mV a code. A switched current source
 into XB gives about 15 mV of hysteresis while OUT is high and test mode is off. A
 beta-multiplier reference with start-up biases everything. The DAC's reference current is
-the difference current of a small replica of the input pair driven by a PTAT step, so the
-LSB follows gm1 over process, resistor spread and temperature. The hysteresis branch mixes
-a VGS/R current with the PTAT core current, both from res_high_po, so the hysteresis stays
-flat over temperature. A gate capacitor on the VGS/R loop's high-impedance node makes it the
-loop's dominant pole. A supply monitor in the reference raises UVLO while the supply is too
-low for the comparator to decide (below about 1.37 V at tt). The output buffer holds OUT
-low while UVLO is high and until the DAC carries its current, and then about 8 µs more, so
-OUT follows VIN only once the trim is in force, after power-up and after every supply dip.
+the difference current of a small replica of the input pair, so the LSB follows gm1 over
+process and resistor spread. The replica is driven by a step taken from a divider on a
+substrate PNP's emitter, whose base sits on a PTAT drop, with a PTAT current drawn from the
+divider. VEB and the PTAT parts cancel their slopes, so the LSB stays within 2 % of its 27 C
+value from -40 to 125 C and a large trim correction does not drift. The hysteresis branch
+mixes a VGS/R current with the PTAT core current, both from res_high_po, so the hysteresis
+stays flat over temperature. A gate capacitor on the VGS/R loop's high-impedance node makes
+it the loop's dominant pole. A supply monitor in the reference, two NMOS VGS against the
+supply, raises UVLO while the supply is too low for the comparator to decide (below about
+1.36 V at tt). The output buffer holds OUT low while UVLO is high and until two DAC units,
+instances of the DAC's own unit, outrun a copy of IBN, and then about 8 µs more, so OUT
+follows VIN only once the trim is in force, after power-up and after every supply dip. The
+reference draws about 6.1 µA and one channel with its bias taps about 15.4 µA, so a second
+channel on the same reference fits the specification's supply current.
 The comparator was sized by a genetic search over its widths, lengths and bias current
 (runs/sizing/record.md).
 
