@@ -58,7 +58,7 @@ xmibns ibns pg VDD VDD sky130_fd_pr__pfet_01v8 w={1.035*bias_w_ibn} l=4 ad={0.3*
 xmsa gatea pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; emitter feed, half the width of xmp2
 xmsb gatea pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; twin of xmsa
 xq VSS lift gatea sky130_fd_pr__pnp_05v5_W0p68L0p68
-xrs gatea gateb VSS sky130_fd_pr__res_high_po w=0.35 l=91
+xrs gatea gateb VSS sky130_fd_pr__res_high_po w=0.35 l=92
 
 xrb0 gateb rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=160
 xrb1 rb1 rb2 VSS sky130_fd_pr__res_high_po w=0.35 l=160

@@ -1,21 +1,21 @@
-Written by make loop-kick at commit f86c173, with the schematic core at tt.
+Written by make loop-kick at commit 25ae77a, with the schematic core at tt.
 
 Compensated reference:
 
     # ip/hostrim_bias.spice, kick into da at 100 ns, 55023 time points
-    da_peak_mv = 1.8066
-    da_settle_ns = 26.5
-    da_growth = 2.827e-11
-    vbh_peak_mv = 0.5321
-    vbh_settle_ns = 29.4
-    vbh_growth = 9.597e-12
+    da_peak_mv = 1.7778
+    da_settle_ns = 34.6
+    da_growth = 5.627e-08
+    vbh_peak_mv = 0.6267
+    vbh_settle_ns = 51.4
+    vbh_growth = 1.596e-07
 
 The same reference without xmcap:
 
     # build/records/loop-kick/hostrim_bias_uncompensated.spice, kick into da at 100 ns, 55023 time points
-    da_peak_mv = 83.9116
-    # da is still above 1 % of its peak at the end of the run
-    da_growth = 5.01
-    vbh_peak_mv = 28.9779
-    # vbh is still above 1 % of its peak at the end of the run
-    vbh_growth = 5.157
+    da_peak_mv = 10.4109
+    da_settle_ns = 122.2
+    da_growth = 9.609e-09
+    vbh_peak_mv = 3.3449
+    vbh_settle_ns = 130.1
+    vbh_growth = 9.559e-12
