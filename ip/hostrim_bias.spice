@@ -46,7 +46,7 @@ xmibns ibns pg VDD VDD sky130_fd_pr__pfet_01v8 w={1.035*bias_w_ibn} l=4 ad={0.3*
 * DAC REFERENCE
 * The LSB is I_lsb / gm1. The core current follows the resistor fully and gm1
 * only partly, so I_lsb is the difference current of a scaled replica of the
-* pair driven by a fixed PTAT step instead. That current is gm times the step
+* pair driven by a fixed step instead. That current is gm times the step
 * whatever the tail current, the resistor corner or the pair's inversion level.
 
 * FLAT STEP
@@ -54,12 +54,13 @@ xmibns ibns pg VDD VDD sky130_fd_pr__pfet_01v8 w={1.035*bias_w_ibn} l=4 ad={0.3*
 * of a substrate PNP, whose base is lifted by a PTAT drop. VEB falls and the
 * lift rises with temperature, so their sum, and with it the step, stays
 * flat. The lift and the divider are ratios of one poly type, so the step
-* follows neither the resistor corner nor the MOS corner.
+* follows neither the resistor corner nor the MOS corner. The step is set a
+* little PTAT, since the replica's law compresses it less when hot.
 xmsa gatea pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; emitter feed, half the width of xmp2
 xmsb gatea pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; twin of xmsa
-xq VSS lift gatea sky130_fd_pr__pnp_05v5_W0p68L0p68
-xrs gatea gateb VSS sky130_fd_pr__res_high_po w=0.35 l=92
-
+xq VSS lift gatea sky130_fd_pr__pnp_05v5_W0p68L0p68      ; about 0.45 uA, what the divider leaves of the feed
+xrs gatea gateb VSS sky130_fd_pr__res_high_po w=0.35 l=92      ; about 43 mV, a mid-scale LSB near 1.06 mV
+* 3.4 MOhm to ground, so the divider draws about 0.5 uA
 xrb0 gateb rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=160
 xrb1 rb1 rb2 VSS sky130_fd_pr__res_high_po w=0.35 l=160
 xrb2 rb2 rb3 VSS sky130_fd_pr__res_high_po w=0.35 l=160
@@ -90,6 +91,7 @@ xmsp4 sp4 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 
 * LIFT
 xmsx lift pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; PTAT current into the lift
+* 0.72 MOhm, about 0.38 V at 27 C, which puts the replica's gates near 1.1 V
 xrl0 lift rl1 VSS sky130_fd_pr__res_high_po w=0.35 l=160
 xrl1 rl1 rl2 VSS sky130_fd_pr__res_high_po w=0.35 l=160
 xrl2 rl2 rl3 VSS sky130_fd_pr__res_high_po w=0.35 l=160
