@@ -264,3 +264,19 @@ is four 0.42/20 µm devices in series, 0.13 µA once the core runs. The VGS/R br
 hysteresis reference runs at half its current with a 900 kΩ string and half the PTAT part,
 and one VBH diode carries it, so IH is unchanged. Its loop keeps 54.6 to 61.0° of margin. The
 shared part reads 6.07 µA and a channel with its taps 15.35 µA.
+
+## Supply monitor spread over mismatch (R14)
+The first monitor fed a copy of the core current into two stacked diodes and compared their
+mirror with half the core current. Its threshold was the supply at which the copy left
+saturation, a soft knee, and the comparison ran at 1.44 to 1 rather than 2 to 1, so over 30
+samples its σ was 20 to 27 mV and its highest threshold 1.538 V at ss and -40 C. The monitor
+now holds a node one VGS below VDD and a second NMOS, whose gate follows that node, pulls
+the comparison node down once the node is a second VGS above ground. Both VGS carry mirrored
+core currents, and the threshold moves by little more than the two devices' offsets: σ 6.3
+to 6.6 mV over 20 samples at tt, ss_cold, ff_hot and the ss crossing, highest 1.519 V, and
+0.64 µA instead of 1.22 µA. A larger sensor gate made UVLO rise 116 mV late on a supply
+falling at 0.8 V/µs, so the sensor is a 1/4 µm device.
+
+The threshold still falls about 1.4 mV/K, so it is 1.22 V at ff and 125 C, where the trip
+point at code 31 sits over 2 mV low, and the power-up row at 2 mV misses there (signoff
+pending, runs/attempts/powerup_hold.md).

@@ -1,0 +1,52 @@
+# Attempts at the power-up row at ff_hot with VIN 2 mV inside the band
+
+The row powerup_hold powers four channels up on 1 µs and 1 ms ramps with VIN 2 mV below the
+rising trip point and counts the time OUT is high. At ff_hot (ff, 1.98 V, 125 C) and code
+31 the 1 ms ramp reads 1367.9 µs.
+The hold lets go a few microseconds after the supply monitor releases the comparator, at
+about 1.22 V there. At that supply the core current has fallen with the supply (9.5 % at
+1.30 V, 18 % at 1.25 V, against 1.98 V), the step and the LSB with it, and the trip point at
+code 31 sits 2.2 mV below its final value at 1.25 V and 1.3 mV below at 1.30 V. VIN 2 mV
+below the final trip point is then above it, OUT rises at the release, and the hysteresis
+keeps it high. At 5 mV, the row's condition before this release, it read 0.
+
+The monitor must therefore release above about 1.32 V at ff and 125 C, while its highest
+threshold over 20 mismatch samples stays at or below 1.55 V at ss and -40 C and at the
+crossing of ss with low passives at -40 C (rows monitor_threshold_samples). Figures are
+from the monitor bench, nominal, in scratch copies at commit da1eaa0 with the patch beside
+each attempt.
+
+| Attempt | ss_rclow, -40 C | ss_cold, -40 C | tt, 27 C | ff_hot, 125 C |
+|---|---|---|---|---|
+| 1. Two NMOS VGS (the product) | 1.504 V | 1.466 V | 1.36 V | 1.224 V |
+| 2. Six poly segments in series with the first VGS, low-threshold sensor | 1.546 V | 1.491 V | 1.411 V | 1.334 V |
+| 3. Four segments, low-threshold sensor | 1.481 V | 1.431 V | 1.321 V | 1.138 V, and no release at -40 and 27 C |
+
+## 1. Two NMOS VGS against the supply
+
+- Tried: the monitor of this release, which meets R14 (σ 6.3 to 6.6 mV over 20 samples at
+  tt, ss_cold, ff_hot and the ss crossing). Its threshold falls about 1.4 mV/K.
+- Figure: 1.224 V at ff_hot, 125 C; the startup bench at ff_hot, code 31 reads 1367.9 µs.
+- Why not: 1.2 V is where the trip point at code 31 is over 2 mV low.
+
+## 2. A PTAT drop in place of part of a VGS (powerup_hold_2.patch)
+
+- Tried: 480 kΩ of res_high_po between VDD and the first diode, which carries half of the
+  core's diode current, so about 0.19 V of PTAT drop, and a low-threshold NMOS as the
+  sensor to take back about as much VGS. The threshold then falls about 0.55 mV/K.
+- Figure: 1.334 V at ff_hot, 125 C, but 1.546 V at the ss crossing at -40 C, and 1.264 V at
+  the ff crossing with high passives at 125 C.
+- Why not: the ss crossing leaves no room for the 2 to 3 σ of mismatch under 1.55 V. The
+  spread between the passive crossings, 0.28 V at -40 and 125 C, is larger than at the
+  locked corners: the resistor corner alone moved the threshold by 67 mV at ss and 27 C.
+
+## 3. A smaller drop (powerup_hold_3.patch)
+
+- Tried: four segments, about 0.13 V, with the low-threshold sensor.
+- Figure: 1.138 V at ff_hot, 125 C; at ff and -40 and 27 C the sensor conducts from the
+  sweep's start at 0.9 V, so UVLO never releases inside the sweep.
+- Why not: the low-threshold sensor needs the larger drop above it.
+
+Not tried yet: a supply-independent core current (a cascode on the beta multiplier's
+mirror), so that the trip point stays nearer its final value at low supply, and a threshold
+taken from the flat step's own divider.
