@@ -13,14 +13,16 @@ keeps it high. At 5 mV, the row's condition before this release, it read 0.
 The monitor must therefore release above about 1.32 V at ff and 125 C, while its highest
 threshold over 20 mismatch samples stays at or below 1.55 V at ss and -40 C and at the
 crossing of ss with low passives at -40 C (rows monitor_threshold_samples). Figures are
-from the monitor bench, nominal, in scratch copies at commit da1eaa0 with the patch beside
-each attempt.
+from the monitor bench, nominal, in scratch copies with the patch beside each attempt, at
+commit da1eaa0 for attempts 2 and 3 and at c2ea6f3 for attempt 4 (whose patch holds
+attempt 2's lines too).
 
 | Attempt | ss_rclow, -40 C | ss_cold, -40 C | tt, 27 C | ff_hot, 125 C |
 |---|---|---|---|---|
 | 1. Two NMOS VGS (the product) | 1.504 V | 1.466 V | 1.36 V | 1.224 V |
 | 2. Six poly segments in series with the first VGS, low-threshold sensor | 1.546 V | 1.491 V | 1.411 V | 1.334 V |
 | 3. Four segments, low-threshold sensor | 1.481 V | 1.431 V | 1.321 V | 1.138 V, and no release at -40 and 27 C |
+| 4. As 2, the drop in poly of the core resistor's width | 1.539 V | 1.484 V | | 1.309 V |
 
 ## 1. Two NMOS VGS against the supply
 
@@ -46,6 +48,16 @@ each attempt.
 - Figure: 1.138 V at ff_hot, 125 C; at ff and -40 and 27 C the sensor conducts from the
   sweep's start at 0.9 V, so UVLO never releases inside the sweep.
 - Why not: the low-threshold sensor needs the larger drop above it.
+
+## 4. The drop in the core resistor's width (powerup_hold_4.patch)
+
+- Tried: attempt 2 with the six segments drawn 0.69 µm wide and 160 µm long, as the core's
+  resistor is, in case the kit's width bias of the poly corners made the drop follow the
+  resistor corner.
+- Figure: 1.539 V at the ss crossing at -40 C, 1.309 V at ff_hot and 125 C, 1.241 V at the ff
+  crossing with high passives at 125 C (-40 and 125 C only; the tt column was not run).
+- Why not: the resistor corner still moves the threshold by 55 to 70 mV, so the width is not
+  its cause, and the ss crossing stays too close to 1.55 V.
 
 Not tried yet: a supply-independent core current (a cascode on the beta multiplier's
 mirror), so that the trip point stays nearer its final value at low supply, and a threshold
