@@ -222,8 +222,8 @@ project that covers it.
        high with its inputs above its supply, and the hysteresis kept OUT high after the
        supply returned.
      - blocking
-     - A supply monitor in hostrim_bias raises UVLO below about 1.37 V at tt (1.49 V at
-       ss and -40 C, 1.20 V at ff and 125 C). UVLO forces OUT low and empties the hold's
+     - A supply monitor in hostrim_bias raises UVLO below about 1.36 V at tt (1.47 V at
+       ss and -40 C, 1.22 V at ff and 125 C). UVLO forces OUT low and empties the hold's
        release capacitor, so each return of the supply waits for the DAC again.
      - Rows dip_hold and dip_recovery on the dip bench (dips to 0, 0.6, 1.0 and 1.2 V at
        codes 0, 16 and 31 with VIN 2 mV inside the band, at every corner), and row
@@ -248,8 +248,8 @@ project that covers it.
      - serious
      - The replica runs at a sixteenth of the pair, the VGS/R branch and its VBH diode at
        half their current, the start-up pull-up at half, and IBN at half with M8 at half
-       of M7's W/L (doc/failures.md). The shared reference reads 6.07 µA and a channel with
-       its taps 15.35 µA.
+       of M7's W/L, and the monitor at half (doc/failures.md). The shared reference reads
+       5.49 µA and a channel with its taps 15.35 µA.
      - Rows reference_current (7.0 µA) and channel_current (15.5 µA) on the split-supply
        bench; the locked supply_current row.
    * - R12
@@ -273,7 +273,11 @@ project that covers it.
      - The supply monitor's threshold had a σ of 20 to 27 mV over mismatch, with 1.538 V
        at ss and -40 C, because its comparison ran at 1.44 to 1 rather than 2 to 1.
      - serious
-     - See doc/failures.md, Supply monitor over mismatch.
+     - The monitor holds a node one VGS below VDD, and a second NMOS VGS on that node pulls
+       the comparison node down, both at mirrored core currents: σ 6.3 to 7.9 mV over 20
+       samples, highest 1.48 V at ss and -40 C, and 0.64 µA in place of 1.22 µA
+       (doc/failures.md). Its threshold still falls about 1.4 mV/K, to 1.22 V at ff and
+       125 C, where the power-up row with VIN 2 mV inside the band misses at code 31.
      - Rows monitor_threshold_samples and monitor_floor over 20 samples, and
        monitor_threshold at its nominal corners.
    * - R15

@@ -3,7 +3,7 @@
 hostrim is a trimmed continuous-time threshold comparator for undervoltage and power-good
 monitors, in SKY130 at 1.8 V. It compares a monitored voltage VIN with a 1.1 V reference
 VREF and drives a logic output OUT with about 15 mV of hysteresis. A 5-bit trim code moves
-the rising trip point in steps of about 1.07 mV. The code is found once per part at 27 C
+the rising trip point in steps of about 1.05 mV, held within 2 % from -40 to 125 C. The code is found once per part at 27 C
 and 1.8 V by the IP's own test mode, and is then read from fuses. After that trim the
 rising trip point stays within ±4 mV of VREF from -40 to 125 C and 1.62 to 1.98 V.
 
@@ -29,7 +29,7 @@ rising trip point stays within ±4 mV of VREF from -40 to 125 C and 1.62 to 1.98
   the DAC from the MSB down. Each trial code is held for 64 TCK cycles and kept when OUT is
   high at the end of them. The found code is then shifted out on TDO.
 - **Power-up and supply dips**. OUT is held low while the supply monitor's UVLO is high,
-  below about 1.37 V at tt, and then until the trim DAC carries its current and about 8 µs
+  below about 1.36 V at tt, and then until the trim DAC carries its current and about 8 µs
   more, so that the first decision is made with the trim in force. A dip of the supply
   below the monitor's threshold holds OUT low again and restarts the same wait. The
   reference settles within 0.7 µs of the supply reaching 90 % at every corner.
@@ -58,48 +58,54 @@ code on TDO is burnt into the fuses that drive TRIM, and TM is then held low.
 The analog figures are simulated with the drawn and extracted comparator and trim DAC, and
 the reference, hysteresis source and output buffer as schematics, at the three locked
 corners: tt (1.8 V, 27 C); ss, 1.62 V, -40 C, res and cap high; ff, 1.98 V, 125 C, res and cap
-low. A row's own conditions set the temperature and supply where it names them. The
-sources are the recorded release run of signoff/hostrim.toml (runs/signoff/hostrim), the
-200-sample mismatch record (runs/mismatch) and the model's record (runs/model). The
-controller's rows come from the same release run, where the logic bench runs the
-controller around the model and the flow bench takes it through the stock OpenROAD flow.
-The From column names the netlist behind each figure.
+low. A row's own conditions set the temperature and supply where it names them. The source
+is CI's sign-off run of signoff/hostrim.toml on a clean clone of commit 1233b7d
+(runs/signoff/hostrim), where the logic bench runs the controller around the model and the
+flow bench takes it through the stock OpenROAD flow. The 200-sample mismatch record
+(runs/mismatch) and the model's linearity record (runs/model) predate the rebuilt reference
+of the fourth release's second part. The From column names the netlist behind each figure.
 
 | Parameter | Conditions | Limit | Typical | Worst | Worst at | From |
 |---|---|---|---|---|---|---|
-| Trip-point error after trim | 20 samples, -40 and 125 C, 1.62 and 1.98 V | ±4 mV | -1.14 to 1.10 mV | -1.14 to 1.20 mV | ss, -40 C, 1.62 V | extracted core, runs/signoff/hostrim |
-| Trim range, smaller side | 27 C, 1.62 to 1.98 V | ≥ 15 mV | 16.05 mV | 15.87 mV | ff, 1.62 V | extracted core, runs/signoff/hostrim |
-| Largest trim step | 27 C, 1.62 to 1.98 V | ≤ 1.2 mV | 1.09 mV | 1.11 mV | ss, 1.8 V | extracted core, runs/signoff/hostrim |
-| Propagation delay, slower edge | 10 mV overdrive, logic-gate load, -40 and 125 C | ≤ 300 ns | 156 to 178 ns | 182 ns | ss, -40 C | extracted core, runs/signoff/hostrim |
-| Hysteresis | codes 0, 16 and 31, -40 and 125 C | 10 to 20 mV | 14.9 mV | 14.2 to 15.9 mV | ss, -40 C and ff, 125 C | extracted core, runs/signoff/hostrim |
+| Trip-point error after trim | 20 samples, -40 and 125 C, 1.62 and 1.98 V | ±4 mV | -0.58 to 0.56 mV | -0.58 to 0.60 mV | ff, 125 C, 1.98 V | extracted core, runs/signoff/hostrim |
+| Trip-point error after trim, offset at the range's ends | tester target VREF ± 15 mV, -40 and 125 C, 1.62 and 1.98 V | ±4 mV | -0.36 to 0.46 mV | -0.44 to 0.48 mV | ff, 125 C, 1.62 V | extracted core, runs/signoff/hostrim |
+| LSB drift from its 27 C value | -40 and 125 C | ±2 % | -0.47 to 1.07 % | -0.83 to 1.07 % | tt, -40 C | extracted core, runs/signoff/hostrim |
+| Trim range, smaller side | 27 C, 1.62 to 1.98 V | ≥ 15 mV | 15.69 mV | 15.59 mV | ff, 1.62 V | extracted core, runs/signoff/hostrim |
+| Largest trim step | 27 C, 1.62 to 1.98 V | ≤ 1.2 mV | 1.09 mV | 1.09 mV | tt, 1.98 V | extracted core, runs/signoff/hostrim |
+| Propagation delay, slower edge | 10 mV overdrive, logic-gate load, -40 and 125 C | ≤ 300 ns | 153 to 188 ns | 193 ns | ss, -40 C | extracted core, runs/signoff/hostrim |
+| Hysteresis | codes 0, 16 and 31, -40 and 125 C | 10 to 20 mV | 14.0 to 14.7 mV | 13.4 to 15.6 mV | ss, 125 C and ff, -40 C | extracted core, runs/signoff/hostrim |
 | Trip-point shift, 1.62 to 1.98 V | one trim code, -40 and 125 C | ≤ 2 mV | 0.00 mV | 0.02 mV | ss, 125 C | extracted core, runs/signoff/hostrim |
-| Supply current | idle, larger of OUT high and low | ≤ 40 µA | 24.6 µA | | tt only | extracted core, runs/signoff/hostrim |
-| Reference start-up | after the supply reaches 90 %, slower of a 1 µs and a 1 ms ramp | ≤ 50 µs | 0.50 µs | 0.67 µs | ss, -40 C | extracted core, runs/signoff/hostrim |
-| OUT high during power-up | VIN 5 mV below the rising trip point, codes 0, 16 and 31, 1 µs and 1 ms ramps, from VDD = 0.6 V on | 0 µs | 0 | 0 | all three | extracted core, runs/signoff/hostrim and runs/signoff/hostrim_monitor_fix |
-| Power-up above the trip point, wrong copies | VIN 5 mV above the rising trip point, codes 0 and 31: OUT rises once after bias and ends high | 0 | 0 | 0 | all three | extracted core, runs/signoff/hostrim and runs/signoff/hostrim_monitor_fix |
-| OUT high over supply dips | dips of 50 µs to 0, 0.6, 1.0 and 1.2 V with 1 µs edges, VIN 5 mV below the rising trip point, codes 16 and 31 | 0 µs | 0 | 0 | all three | extracted core, runs/signoff/hostrim_monitor_fix |
-| Dips after which OUT is not high again | VIN 5 mV above the rising trip point, from 40 µs after the supply returns | 0 | 0 | 0 | all three | extracted core, runs/signoff/hostrim_monitor_fix |
-| Supply monitor release | dc sweep of the supply, -40, 27 and 125 C | ≤ 1.55 V | 1.37 V at 27 C | 1.49 V | ss, -40 C | reference as schematic, runs/signoff/hostrim |
-| Phase margin of the VGS/R loop | loop broken at the follower's gate, double injection | ≥ 45° | 65.3° | 63.9° | ff, 125 C | reference as schematic, runs/signoff/hostrim |
+| Supply current | idle, larger of OUT high and low | ≤ 40 µA | 20.8 µA | | tt only | extracted core, runs/signoff/hostrim |
+| Reference current on its own supply | code 16, the channel's bias taps not counted | ≤ 7.0 µA | 5.49 µA | | tt only | reference as schematic, runs/signoff/hostrim |
+| One channel with its bias taps | code 16, the larger of OUT low and high | ≤ 15.5 µA | 15.35 µA | | tt only | extracted core, runs/signoff/hostrim |
+| Reference start-up | after the supply reaches 90 %, slower of a 1 µs and a 1 ms ramp | ≤ 50 µs | 1.16 µs | 1.46 µs | ss, -40 C | extracted core, runs/signoff/hostrim |
+| OUT high during power-up | VIN 2 mV below the rising trip point, codes 0, 16, 24 and 31, 1 µs and 1 ms ramps, from VDD = 0.6 V on | 0 µs | 0 | 1368.6 µs, missed | ff, 125 C, code 31, 1 ms ramp | extracted core, runs/signoff/hostrim |
+| Power-up above the trip point, wrong copies | VIN 2 mV above the rising trip point, codes 0 and 31: OUT rises once after bias and ends high | 0 | 0 | 0 | all three | extracted core, runs/signoff/hostrim |
+| OUT high on a fast power-up | one channel, code 31, 1 µs ramp, VIN 2 mV below the rising trip point | 0 µs | 0 | 0 | all three | extracted core, runs/signoff/hostrim |
+| OUT high over supply dips | dips of 50 µs to 0, 0.6, 1.0 and 1.2 V with 1 µs edges, VIN 2 mV below the rising trip point, codes 0, 16 and 31 | 0 µs | 0 | 0 | all three | extracted core, runs/signoff/hostrim |
+| Dips after which OUT is not high again | VIN 2 mV above the rising trip point, from 40 µs after the supply returns | 0 | 0 | 0 | all three | extracted core, runs/signoff/hostrim |
+| Supply monitor release | dc sweep of the supply, -40, 27 and 125 C | ≤ 1.55 V | 1.36 V at 27 C | 1.47 V; lowest 1.22 V | ss, -40 C; ff, 125 C | reference as schematic, runs/signoff/hostrim |
+| Supply monitor release over mismatch | 20 samples at ss, -40 C, and at ff, 125 C | ≤ 1.55 V and ≥ 1.12 V | | 1.48 V (σ 7.3 mV) and 1.21 V (σ 7.9 mV) | ss, -40 C; ff, 125 C | reference as schematic, runs/signoff/hostrim |
+| Phase margin of the VGS/R loop | loop broken at the follower's gate, double injection | ≥ 45° | 56.8° | 54.6° | ff, 125 C | reference as schematic, runs/signoff/hostrim |
 | Channel from power-up, wrong decisions | VIN across both trip points | 0 | 0 | 0 | all three | extracted core, runs/signoff/hostrim |
-| Test-mode search error | controller in d_cosim, against the best code | ≤ 1 LSB | 0 | 1 LSB | ff | extracted core, runs/signoff/hostrim |
-| Untrimmed offset sigma | mid-scale code, tt | ≤ 4 mV (stretch) | 1.47 mV over 20 samples; 1.12 mV over 200 (before the supply monitor) | | tt only | extracted core, runs/signoff/hostrim and runs/mismatch |
-| Propagation delay, stretch | as the delay row | ≤ 150 ns (stretch) | 156 to 178 ns | 182 ns, missed | ss, -40 C | extracted core, runs/signoff/hostrim |
-| Model trip point against the transistors | codes 0, 4, ..., 28 and 31 | ≤ 0.5 mV | 0.011 mV | 0.013 mV | ff | model against extracted core, runs/signoff/hostrim and runs/model |
+| Test-mode search error | controller in d_cosim, against the best code | ≤ 1 LSB | 0 | 0 | all three | extracted core, runs/signoff/hostrim |
+| Untrimmed offset sigma | mid-scale code, tt | ≤ 4 mV (stretch) | 1.01 mV over 20 samples; 1.12 mV over 200 (third release) | | tt only | extracted core, runs/signoff/hostrim and runs/mismatch |
+| Propagation delay, stretch | as the delay row | ≤ 150 ns (stretch) | 153 to 188 ns | 193 ns, missed | ss, -40 C | extracted core, runs/signoff/hostrim |
+| Model trip point against the transistors | codes 0, 4, ..., 28 and 31 | ≤ 0.5 mV | 0.010 mV | 0.012 mV | ss | model against extracted core, runs/signoff/hostrim |
 | Controller bench, failed checks | hostrim_tmc around the typical model, TCK 1 MHz | 0 | 0 | | one run | model, runs/signoff/hostrim |
 | Controller reset test, unknown outputs | power-up and TM falling at every cycle | 0 | 0 | | one run | RTL, runs/signoff/hostrim |
 | Controller routing and DRC violations | stock OpenROAD flow, sky130hd | 0 | 0 | | one run | flow, runs/signoff/hostrim |
 | Controller setup and hold slack | slow and fast Liberty corners, 5 % derate, TCK 1 MHz | ≥ 0 ns | 9.28 ns and 0.14 ns | | one run | flow, runs/signoff/hostrim |
 
-The release run in runs/signoff/hostrim was made before a 17 fF capacitor was taken off the
-supply monitor, and its dip row read 6.4 ns of OUT high at ff, code 31. The dip and startup
-benches were run again at the three corners after that change (runs/signoff/hostrim_monitor_fix).
-The supply current includes the supply monitor and the hold, about 1.2 µA more than the third
-release.
-
-The stretch delay is missed at every corner and stands in signoff/pending, with three
-recorded attempts at it in runs/attempts. The supply
-current includes the reference and one channel.
+The power-up row misses at ff and 125 C at code 31 on the slow ramp: the supply monitor
+releases near 1.22 V there, where the trip point at code 31 still sits about 2 mV below its
+final value. It stands in signoff/pending with four recorded attempts in runs/attempts.
+The stretch delay is missed at every corner and stands in signoff/pending too. The supply
+current includes the reference and one channel. The monitor's σ comes from dc sweeps in
+2.5 mV steps, so it is coarse. The logic rows of that run used rtl/hostrim_model_tt.svh as
+written before the step resistor's last change of 1 %. It was written again afterwards from
+a model run at tt (commit 3ee1292), and the logic bench gave 0 failures and 0 unknown
+outputs with it, run outside CI.
 
 The core of comparator and trim DAC covers 8559.4 µm² (signoff/hostrim_core.toml).
 
@@ -107,7 +113,9 @@ The core of comparator and trim DAC covers 8559.4 µm² (signoff/hostrim_core.to
 
 `make curves` draws these from committed records only, with doc/plot_curves.py; `make
 curve-data` records the hysteresis and delay data that the spec rows do not hold
-(runs/curves). Every curve is of the extracted core without mismatch, except the trimmed
+(runs/curves). The trip-point, hysteresis and delay curves were recorded before the
+reference was rebuilt in the fourth release's second part, with the LSB proportional to
+absolute temperature, and are not yet recorded again. Every curve is of the extracted core without mismatch, except the trimmed
 error, which is of the release run's mismatch samples.
 
 ![Trip point against code](curve_trip_code.png)

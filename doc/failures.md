@@ -262,8 +262,9 @@ pair's replica (2.77 µA), the supply monitor (1.22 µA), the core (1.45 µA) an
 two half-width devices in series so that it stays in M5's width bin. The start-up pull-up
 is four 0.42/20 µm devices in series, 0.13 µA once the core runs. The VGS/R branch of the
 hysteresis reference runs at half its current with a 900 kΩ string and half the PTAT part,
-and one VBH diode carries it, so IH is unchanged. Its loop keeps 54.6 to 61.0° of margin. The
-shared part reads 6.07 µA and a channel with its taps 15.35 µA.
+and one VBH diode carries it, so IH is unchanged. Its loop keeps 54.6 to 61.0° of margin.
+With the new supply monitor (R14) the shared part reads 5.49 µA and a channel with its taps
+15.35 µA in CI's run (runs/signoff/hostrim).
 
 ## Supply monitor spread over mismatch (R14)
 The first monitor fed a copy of the core current into two stacked diodes and compared their
