@@ -58,7 +58,7 @@ xmibns ibns pg VDD VDD sky130_fd_pr__pfet_01v8 w={1.035*bias_w_ibn} l=4 ad={0.3*
 * little PTAT, since the replica's law compresses it less when hot.
 xmsa gatea pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; emitter feed, half the width of xmp2
 xmsb gatea pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; twin of xmsa
-xq VSS lift gatea sky130_fd_pr__pnp_05v5_W0p68L0p68      ; about 0.45 uA, what the divider leaves of the feed
+xq VSS lift gatea sky130_fd_pr__pnp_05v5_W0p68L0p68      ; about 0.5 uA, what the divider leaves of the feed
 xrs gatea gateb VSS sky130_fd_pr__res_high_po w=0.35 l=92      ; about 43 mV, a mid-scale LSB near 1.06 mV
 * 3.4 MOhm to ground, so the divider draws about 0.5 uA
 xrb0 gateb rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=160
@@ -128,8 +128,9 @@ xmnd2 nd diff VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 p
 
 * DAC DIODE
 * Eight DAC unit cells in parallel form the VBP diode, so the LSB is the
-* diode current over eight whatever the unit's own law. xmnp has xmnd's
-* length, so the two mirror alike at every corner.
+* diode current over eight whatever the unit's own law. xmnp has the width
+* bin and length of each of xmnd's two devices, so the two mirror alike at
+* every corner.
 xmnp VBP diff VSS VSS sky130_fd_pr__nfet_01v8 w={bias_w_dac} l=20 ad={bias_w_dac*0.29} as={bias_w_dac*0.29} pd={2*bias_w_dac+0.58} ps={2*bias_w_dac+0.58}
 xu0 VDD VBP VSS VBP hostrim_dac_unit
 xu1 VDD VBP VSS VBP hostrim_dac_unit
