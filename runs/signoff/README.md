@@ -13,8 +13,8 @@ commit d16411a, with the third release's circuits and benches.
 |---|---|---|---|
 | hostrim | `bash .ci/run` on a clean clone of commit 1233b7d, its run of signoff/hostrim.toml | extracted | SIGNOFF OPEN: powerup_hold 1368.6 µs at ff_hot, code 31, listed in signoff/pending; every other row met, 71.6 min for the rows |
 | hostrim_monitor_fix | `signoff sim signoff/hostrim.toml dip` and `startup`, at tt, ss_cold and ff_hot, on the netlists of commit 65060f1 | extracted | rows dip_hold, dip_recovery, startup, powerup_hold and powerup_above met at the three corners |
-| hostrim_core | `signoff run signoff/hostrim_core.toml`, in the same CI run as hostrim | extracted | SIGNOFF PASS, 9.6 min for the rows |
-| hostrim_crossings | `signoff run signoff/hostrim_crossings.toml`, in the same CI run as hostrim | extracted | SIGNOFF PASS, 4.1 min for the rows |
+| hostrim_core | `signoff run signoff/hostrim_core.toml`, in the same CI run as hostrim | extracted | SIGNOFF PASS, 7.1 min for the rows |
+| hostrim_crossings | `signoff run signoff/hostrim_crossings.toml`, in the same CI run as hostrim | extracted | SIGNOFF PASS, 8.0 min for the rows |
 | schematic_core | `signoff run signoff/hostrim.toml --only spec` on a copy without the core's layout key | schematic | SIGNOFF PARTIAL, 10.4 min |
 
 In hostrim every row of the locked table was met, and every row of the project's own but
