@@ -80,9 +80,11 @@ print trip_mv
 alter vtrip dc = $&trip
 alter vbelow dc = -0.002
 
-* The hold lets go 9.2 to 9.8 us into the run at the locked corners, and
-* up to 17.4 us with a DAC unit of two 0.5 x 20 um sources, whose VBP line
-* is heavier. A false rise at the release latches, so 25 us is enough.
+* The hold lets go about 12 us into the run at tt with the rebuilt
+* reference, and up to 17.4 us with a DAC unit of two 0.5 x 20 um sources,
+* whose VBP line is heavier. A false rise at the release latches, so 25 us
+* is enough. A hold that never lets go reads 0 here and is caught by the
+* startup bench's row powerup_above.
 tran 0.1u 25u 0 0.5u
 
 let last = length(time) - 1
