@@ -56,7 +56,7 @@ OUT = $(RECORDS)/$@
 STAMP = rm -rf $(OUT) && mkdir -p $(OUT) && git rev-parse --short HEAD > $(OUT)/commit && \
 	git status --porcelain --untracked-files=no > $(OUT)/changes
 
-.PHONY: crossings mismatch hyst-methods delay-search linearity curve-data loop-kick
+.PHONY: crossings mismatch hyst-methods delay-search linearity curve-data loop-kick glitch
 
 crossings: all
 	$(STAMP)
@@ -134,6 +134,15 @@ curve-data: all
 	start=$$(date +%s); \
 	$(SIM) signoff/hostrim.toml hyst --corner tt --at temp=-40,0,27,85,125 --out $(OUT)/hyst; \
 	$(SIM) tb/records/curves.toml overdrive --corner tt,ss_cold,ff_hot --out $(OUT)/overdrive; \
+	echo $$(($$(date +%s) - start)) > $(OUT)/wall_s
+	$(PYTHON) tb/records/collect.py $@
+
+# One-code changes of TRIM with OUT in use, at mid-scale and at both ends,
+# for the datasheet's rule on changing TRIM (design review R13).
+glitch: all
+	$(STAMP)
+	start=$$(date +%s); \
+	$(SIM) tb/records/glitch.toml glitch --corner tt,ss_cold,ff_hot --at lower=0,15,30 --at up=1,0 --out $(OUT)/glitch; \
 	echo $$(($$(date +%s) - start)) > $(OUT)/wall_s
 	$(PYTHON) tb/records/collect.py $@
 

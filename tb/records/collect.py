@@ -740,8 +740,147 @@ def curve_data():
     return problems
 
 
+# TRIM CHANGED WITH OUT IN USE
+
+GLITCH_CHANGES = ((15, 16), (16, 15), (0, 1), (1, 0), (30, 31), (31, 30))
+GLITCH_STATES = (("high", 1), ("low", -1))
+FAILED = 999
+
+
+def glitch():
+    name = "glitch"
+    build = BUILD / "glitch"
+    folder = build / "glitch"
+    out = RUNS / name
+    out.mkdir(parents=True, exist_ok=True)
+    all_figures([folder], out / "figures.csv")
+    corners = locked_corners()
+    problems = []
+
+    found = {}
+    for bench, run, printed in runs(folder):
+        match = re.fullmatch(r"(?P<corner>.+?)_lower_(?P<lower>[\d.]+)_up_(?P<up>[\d.]+)", run)
+        if bench != "glitch" or not match or match["corner"] not in corners:
+            continue
+        lower, up = int(float(match["lower"])), int(float(match["up"]))
+        change = (lower, lower + 1) if up else (lower + 1, lower)
+        found[(match["corner"], change)] = printed
+
+    def usable(value):
+        return value is not None and abs(value) < FAILED
+
+    rows, distance_rows, time_rows = [], [], []
+    for corner in CURVE_CORNERS:
+        for change in GLITCH_CHANGES:
+            printed = found.get((corner, change))
+            reverse = found.get((corner, change[::-1]), {})
+            if printed is None:
+                problems.append(f"no run of {change[0]} to {change[1]} at {corner}")
+                continue
+            for state, sign in GLITCH_STATES:
+                figure = {key: printed.get(f"{key}_{state}{unit}") for key, unit in (
+                    ("trip", "_mv"), ("flip", "_mv"), ("hold", "_mv"), ("flips_by_change", ""),
+                    ("settle_flip", "_us"), ("co_settle_flip", "_us"), ("excursion_hold", "_mv"),
+                    ("co_settle_hold", "_us"), ("failed", ""), ("disorder", ""), ("runs", ""))}
+                trip_new = reverse.get(f"trip_{state}_mv")
+                label = f"{change[0]} to {change[1]} at {corner}, OUT {state}"
+                failed = figure["failed"] != 0 or not all(usable(figure[key]) for key in ("trip", "flip", "hold"))
+                if failed:
+                    problems.append(f"the search of {label} failed or could not bracket")
+                if figure["disorder"]:
+                    problems.append(f"the search of {label} saw a flip beyond a position that held")
+                by_change = not failed and figure["flips_by_change"] not in (None, 0)
+                flip_new = None
+                if by_change and usable(trip_new):
+                    flip_new = figure["flip"] - sign * (trip_new - figure["trip"])
+                rows.append([corner, change[0], change[1], state, fmt(figure["trip"]), fmt(trip_new),
+                             fmt(figure["flip"]) if by_change else "", fmt(flip_new), fmt(figure["hold"]),
+                             fmt(figure["settle_flip"]) if by_change else "",
+                             fmt(figure["co_settle_flip"]) if by_change else "",
+                             fmt(figure["excursion_hold"]), fmt(figure["co_settle_hold"]),
+                             int(figure["runs"] or 0), int(bool(failed))])
+
+                change_text = f"{change[0]} to {change[1]}"
+                if failed:
+                    distance_rows.append([corner, change_text, state, "failed", "", "", ""])
+                    time_rows.append([corner, change_text, state, "failed", "", "", ""])
+                    continue
+                distance_rows.append([
+                    corner, change_text, state, fmt(figure["trip"], 2),
+                    fmt(figure["flip"], 2) if by_change else "none",
+                    fmt(flip_new, 2) if by_change else "", fmt(figure["hold"], 2)])
+                time_rows.append([
+                    corner, change_text, state,
+                    fmt(figure["settle_flip"], 2) if by_change else "no flip",
+                    fmt(figure["co_settle_flip"], 2) if by_change else "",
+                    fmt(figure["excursion_hold"], 2), fmt(figure["co_settle_hold"], 2)])
+
+    write_csv(out / "glitch.csv", ["corner", "from", "to", "out", "trip_mv", "trip_new_mv", "flip_mv",
+                                   "flip_new_mv", "hold_mv", "out_settle_flip_us", "co_settle_flip_us",
+                                   "out_moved_hold_mv", "co_settle_hold_us", "transients", "failed"], rows)
+
+    settings = []
+    for corner in CURVE_CORNERS:
+        conditions = corners[corner]
+        passives = f", res and cap {conditions['res']}" if "res" in conditions else ""
+        settings.append(f"{corner} ({conditions['process']}, {conditions['vdd']} V, {conditions['temp']} C{passives})")
+
+    text = [
+        "# OUT after a one-code change of TRIM (R13)",
+        "",
+        "A trim code changed while OUT is in use can flip OUT. The record-only bench",
+        "tb/records/glitch.sp (tb/records/glitch.toml) changes the code pins by one code at mid-scale",
+        "(15 to 16 and back) and at both ends (0 to 1, 30 to 31 and back), every differing bit on a",
+        "1 ns edge into the fixture's kit buffers, at " + ", ".join(settings[:-1]) + " and " + settings[-1] + ".",
+        f"It ran without mismatch {netlists([folder])}.",
+        "",
+        "Each change is run twice: with OUT settled high and VIN a distance d above the falling trip",
+        "point of the code in force, and with OUT settled low and VIN d below its rising trip point.",
+        "Every transient ramps VIN from 25 mV outside the level, dwells 10 µs and changes the code,",
+        "then runs 12 µs more on steps of at most 50 ns. The trip point of the code in force is",
+        "bisected first, on whether OUT flips before the change, to 0.05 mV or finer. The largest d",
+        "at which the change flips OUT is then bisected to 0.1 mV or finer between the runs so far and",
+        "16 mV past the trip point, which must hold. A search that fails, cannot bracket or is still",
+        "moving 2 µs before the end prints 999.",
+        "",
+        *provenance("glitch", build),
+        "glitch.csv holds the figures below, and figures.csv every figure that the bench printed once.",
+        "Each run's log lists its transients with their outcome.",
+        "",
+        "## Largest distance at which the change flips OUT",
+        "",
+        "Distances are in mV. The trip point is VIN − VREF for the code in force (falling with OUT",
+        "high, rising with OUT low). The largest flipping d is the largest that flipped, and the",
+        "smallest held d the smallest that did not; \"none\" means that no d above the trip point",
+        "flipped. The third distance is the same VIN measured from the new code's trip point, taken",
+        "from the reverse change's run, so it leaves out the one-code shift of the trip point itself.",
+        "A value of about zero or below there means that the change flipped OUT only as far as the",
+        "new code's trip point reaches.",
+        "",
+        table(["Corner", "Change", "OUT", "Trip point", "Largest flipping d", "Against the new code",
+               "Smallest held d"], distance_rows),
+        "",
+        "## Settling after the change",
+        "",
+        "Times in µs from the change. OUT or CO has settled once it stays within 1 % of VDD of its",
+        "final value. The flip columns are from the run at the largest flipping d, and the held",
+        "columns from the run at the smallest held d, where OUT did not flip and its largest movement",
+        "after the change is given in mV. Where the change flipped OUT only as far as the new code's",
+        "trip point reaches, the flip at the largest d is a decision at a few tens of µV of",
+        "overdrive, so its time is the comparator's delay there and not the glitch's.",
+        "",
+        table(["Corner", "Change", "OUT", "OUT settled after a flip", "CO settled after a flip",
+               "OUT moved at the held d (mV)", "CO settled at the held d"], time_rows),
+        "",
+    ]
+    if problems:
+        text += ["## Failed runs", ""] + [f"- {problem}" for problem in problems] + [""]
+    (out / "README.md").write_text("\n".join(text))
+    return problems
+
+
 RECORDS = {"crossings": crossings, "mismatch": mismatch, "hyst-methods": hyst_methods,
-           "delay-search": delay_search, "curve-data": curve_data}
+           "delay-search": delay_search, "curve-data": curve_data, "glitch": glitch}
 
 
 def main(argv):
