@@ -747,6 +747,42 @@ GLITCH_STATES = (("high", 1), ("low", -1))
 FAILED = 999
 
 
+def summary(searches):
+    """Sentences on the glitch's reach and the settling times, from every search that ran."""
+    done = [entry for entry in searches if not entry["failed"]]
+    beyond = [entry for entry in done if entry["by_change"] and entry["new"] is not None
+              and entry["new"] > MEASUREMENT_MV]
+    shifted = [entry for entry in done if entry["by_change"] and entry not in beyond]
+    text = [f"{len(done)} of {len(searches)} searches ran to the end."]
+    if beyond:
+        worst = max(beyond, key=lambda entry: entry["flip"])
+        worst_new = max(beyond, key=lambda entry: entry["new"])
+        places = sorted({f"{entry['change']} with OUT {entry['state']}" for entry in beyond})
+        settle = max(entry["settle_flip"] for entry in beyond)
+        text += [f"The change flipped OUT more than {MEASUREMENT_MV} mV beyond the new code's trip point in "
+                 f"{len(beyond)} searches ({', '.join(places)}), as far as {worst['flip']:.2f} mV from the",
+                 f"trip point of the code in force ({worst['change']} at {worst['corner']}) and "
+                 f"{worst_new['new']:.2f} mV from the new code's ({worst_new['change']} at {worst_new['corner']}).",
+                 f"OUT settled within {settle:.2f} µs of the change in those runs."]
+        margins = [sign * (entry["other_trip_new"] - entry["trip"] - sign * entry["flip"]) for entry in beyond
+                   for state, sign in GLITCH_STATES if state == entry["state"] and entry["other_trip_new"] is not None]
+        if len(margins) == len(beyond) and min(margins) > 0:
+            text.append(f"VIN stayed at least {min(margins):.2f} mV inside the new code's hysteresis band in them, "
+                        "so OUT ended in a state that the comparator can hold there.")
+    else:
+        text.append("No change flipped OUT more than 0.1 mV beyond the new code's trip point.")
+    if shifted:
+        settle = max(entry["settle_flip"] for entry in shifted)
+        text.append(f"The other {len(shifted)} flips reach only as far as the new code's trip point, and OUT "
+                    f"settled within {settle:.2f} µs of the change in them.")
+    held = [entry["co_settle_hold"] for entry in done if entry["co_settle_hold"] is not None]
+    moved = [entry["excursion_hold"] for entry in done if entry["excursion_hold"] is not None]
+    if held and moved:
+        text.append(f"Where OUT did not flip it moved by at most {max(moved):.2f} mV, and CO settled within "
+                    f"{max(held):.2f} µs.")
+    return text
+
+
 def glitch():
     name = "glitch"
     build = BUILD / "glitch"
@@ -769,7 +805,7 @@ def glitch():
     def usable(value):
         return value is not None and abs(value) < FAILED
 
-    rows, distance_rows, time_rows = [], [], []
+    rows, distance_rows, time_rows, searches = [], [], [], []
     for corner in CURVE_CORNERS:
         for change in GLITCH_CHANGES:
             printed = found.get((corner, change))
@@ -801,6 +837,10 @@ def glitch():
                              int(figure["runs"] or 0), int(bool(failed))])
 
                 change_text = f"{change[0]} to {change[1]}"
+                searches.append({"corner": corner, "change": change_text, "state": state, "failed": failed,
+                                 "by_change": by_change, "new": flip_new,
+                                 "other_trip_new": reverse.get(f"trip_{'low' if sign > 0 else 'high'}_mv"),
+                                 **figure})
                 if failed:
                     distance_rows.append([corner, change_text, state, "failed", "", "", ""])
                     time_rows.append([corner, change_text, state, "failed", "", "", ""])
@@ -845,7 +885,10 @@ def glitch():
         "",
         *provenance("glitch", build),
         "glitch.csv holds the figures below, and figures.csv every figure that the bench printed once.",
-        "Each run's log lists its transients with their outcome.",
+        "",
+        "## Summary",
+        "",
+        *summary(searches),
         "",
         "## Largest distance at which the change flips OUT",
         "",
@@ -867,7 +910,8 @@ def glitch():
         "columns from the run at the smallest held d, where OUT did not flip and its largest movement",
         "after the change is given in mV. Where the change flipped OUT only as far as the new code's",
         "trip point reaches, the flip at the largest d is a decision at a few tens of µV of",
-        "overdrive, so its time is the comparator's delay there and not the glitch's.",
+        "overdrive, so its time is the comparator's delay there and not the glitch's. A decision",
+        "slower than the 12 µs after the change reads as held.",
         "",
         table(["Corner", "Change", "OUT", "OUT settled after a flip", "CO settled after a flip",
                "OUT moved at the held d (mV)", "CO settled at the held d"], time_rows),
