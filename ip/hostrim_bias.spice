@@ -170,21 +170,29 @@ xmnh2 nh nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 xmpha VBH VBH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; twin of the hysteresis source
 
 * SUPPLY MONITOR
-* UVLO is high while the supply is too low for the comparator to decide.
-* xmvl holds shift one VGS below VDD, and xmvs pulls low down against xmvq
-* once shift is a second VGS above ground. UVLO falls when the supply passes
-* the two VGS, about 1.36 V at tt (1.47 V at ss and -40 C, 1.22 V at ff and
-* 125 C). Both VGS carry mirrored core currents, and most of the threshold's
-* sigma of about 7 mV comes from the core's own mismatch.
-* Only xmvk pulls shift down on a falling supply, so the sensor's gate is
-* kept small. At 0.8 V/us UVLO rises about 60 mV below its dc threshold.
-* No capacitor may sit on low: one to VDD pulled it down on a falling
-* supply, and UVLO rose too late at ff and 125 C.
-xmvl VDD VDD shift VSS sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58    ; first VGS, large for matching
-xmvk shift nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; half of xmn1, about 0.4 uA
-xmvs low shift foot VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; second VGS, small gate for a fast fall
-xmvf foot nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; twice xmn1, so xmvs cannot pull low down while the core is off
-xmvq low pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; a quarter of xmp2, about 0.24 uA
+* UVLO is high while the supply is too low for the reference to hold its
+* current. The canary is a twin of the core's K branch whose top sits half the
+* core resistor's drop lower, so its twins of xmn2 leave saturation a little
+* before the core's do. The pfet_01v8 diode's VSG, 1.1 to 1.27 V, sets that
+* point at every corner, which two NMOS VGS tracked 250 mV apart. xmkn pulls
+* low down against xmvq while the canary carries over four fifths of its
+* current. xmvf holds low up while the core is off.
+xrm1 VDD km VSS sky130_fd_pr__res_high_po w=0.69 l=80          ; half of the core resistor
+xrm2 km ktop VSS sky130_fd_pr__res_high_po w=0.69 l=80
+xmkp pk pk ktop VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; twin of xmp2
+xmka pk nb rk VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; twins of xmn2a to xmn2d
+xmkb pk nb rk VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmkc pk nb rk VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmkd pk nb rk VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrk1 rk rk1 VSS sky130_fd_pr__res_high_po w=0.69 l=80          ; twin of the core resistor
+xrk2 rk1 rk2 VSS sky130_fd_pr__res_high_po w=0.69 l=80
+xrk3 rk2 rk3 VSS sky130_fd_pr__res_high_po w=0.69 l=80
+xrk4 rk3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=80
+xmkq kd pk ktop VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; a quarter of the canary's current
+xmkm kd kd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkn low kd foot VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmvf foot nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; twice xmn1, never the limit once the core runs
+xmvq low pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; four fifths of xmkq's share
 xmi1n lowb low VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmi1p lowb low VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmi2n UVLO lowb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

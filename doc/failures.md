@@ -278,6 +278,26 @@ to 6.6 mV over 20 samples at tt, ss_cold, ff_hot and the ss crossing, highest 1.
 0.64 µA instead of 1.22 µA. A larger sensor gate made UVLO rise 116 mV late on a supply
 falling at 0.8 V/µs, so the sensor is a 1/4 µm device.
 
-The threshold still falls about 1.4 mV/K, so it is 1.22 V at ff and 125 C, where the trip
-point at code 31 sits over 2 mV low, and the power-up row at 2 mV misses there (signoff
-pending, runs/attempts/powerup_hold.md).
+The threshold still fell about 1.4 mV/K, so it was 1.22 V at ff and 125 C, where the trip
+point at code 31 sat over 2 mV low, and the power-up row at 2 mV missed there. The next
+section gives the fix.
+
+## Monitor below the reference's own floor (R14, at ff and 125 C)
+At ff_hot, code 31, with VIN 2 mV below the rising trip point, OUT was high for 1368 µs on
+the 1 ms ramp. The monitor let the comparator go at 1.22 V. An operating point at 1.25 V
+showed why the trip point was low there. The beta multiplier's pfet_01v8 diode needs a VSG
+of 1.10 V at ff and 125 C (1.27 V at ss and -40 C), so the four nfets of its K branch sat at
+62 mV of VDS, in triode, and the core current had fallen 18 %. Two NMOS VGS track that VSG
+poorly: they ran from 1.47 V at ss and -40 C to 1.22 V at ff and 125 C, while the core
+needed about 1.48 and 1.36 V. Four recorded attempts kept the two VGS and added a PTAT poly
+drop; the resistor corner moved that drop by 55 to 70 mV and left no room under 1.55 V at
+the ss crossing.
+
+The monitor is now a canary of the K branch: twins of xmp2, of the four K nfets and of the
+core resistor, with the canary's top half a core resistor's drop below VDD, so it leaves
+saturation a little before the core does. A quarter of its current pulls the comparison
+node down against four fifths of that from pg. The threshold reads 1.391 to 1.452 V at the
+three corners from -40 to 125 C (monitor bench, schematic), and the startup bench at
+ff_hot, code 31 reads 0 µs. A low-threshold core mirror (attempt 5 in
+runs/attempts/powerup_hold.md) also passed that case, but it moved every current of the
+reference and still left about 1 mV of droop by 1.3 V.

@@ -23,6 +23,7 @@ attempt 2's lines too).
 | 2. Six poly segments in series with the first VGS, low-threshold sensor | 1.546 V | 1.491 V | 1.411 V | 1.334 V |
 | 3. Four segments, low-threshold sensor | 1.481 V | 1.431 V | 1.321 V | 1.138 V, and no release at -40 and 27 C |
 | 4. As 2, the drop in poly of the core resistor's width | 1.539 V | 1.484 V | | 1.309 V |
+| 6. A canary of the core's K branch (the product) | | 1.448 V | 1.429 V | 1.417 V |
 
 ## 1. Two NMOS VGS against the supply
 
@@ -59,6 +60,29 @@ attempt 2's lines too).
 - Why not: the resistor corner still moves the threshold by 55 to 70 mV, so the width is not
   its cause, and the ss crossing stays too close to 1.55 V.
 
-Not tried yet: a supply-independent core current (a cascode on the beta multiplier's
-mirror), so that the trip point stays nearer its final value at low supply, and a threshold
-taken from the flat step's own divider.
+## 5. A low-threshold core mirror (powerup_hold_5.patch)
+
+- Tried: the operating point at ff and 125 C showed where the current goes at low supply.
+  The beta multiplier's pfet_01v8 diode needs a VSG of 1.10 V there (1.27 V at ss and
+  -40 C), so at 1.25 V its K branch's four nfets sit at 62 mV of VDS, in triode, and the core
+  current falls. The patch gives the core a pfet_01v8_lvt mirror at 8 um length, makes pg
+  again from a copy of the core current into a diode of the old mirror's size through a
+  wide, low-density sink, and feeds the PNP from the low-threshold gate.
+- Figure: the core current falls 4.7 % from 1.98 to 1.25 V at ff and 125 C (18 % before),
+  and the trip point at code 31 sits 1.15 mV below its final value at 1.30 V (1.32 mV
+  before). The startup bench at ff_hot, code 31 read 0 us, since the monitor's threshold
+  also moved up with the new mirror.
+- Why not: the core current rises 2.4 % at 1.98 V, the PNP's feed and IBN's gate change
+  device family, and the flat step would need its temperature balance found again at every
+  corner and crossing. The trip point still falls about 1 mV by 1.3 V through the replica and
+  the regenerated pg, so the monitor must track the core's headroom in any case.
+
+## 6. A canary of the core's K branch (the product)
+
+- Tried: the monitor is rebuilt around the failure that attempt 5 found. A twin of xmp2 and
+  of the four K-branch nfets with a twin of the core resistor, whose top sits half a core
+  resistor's drop below VDD, leaves saturation a little before the core does. A quarter of
+  its current pulls low down against four fifths of that from pg. Its threshold then
+  follows the pfet_01v8 VSG that the core needs, and not two NMOS VGS.
+- Figure: 1.391 to 1.452 V over the three corners at -40, 27 and 125 C (monitor bench,
+  schematic, no samples); the startup bench at ff_hot, code 31 reads 0 us.
