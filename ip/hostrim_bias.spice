@@ -171,12 +171,13 @@ xmpha VBH VBH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.5
 
 * SUPPLY MONITOR
 * UVLO is high while the supply is too low for the reference to hold its
-* current. The canary is a twin of the core's K branch whose top sits half the
-* core resistor's drop lower, so its twins of xmn2 leave saturation a little
-* before the core's do. The pfet_01v8 diode's VSG, 1.1 to 1.27 V, sets that
-* point at every corner, which two NMOS VGS tracked 250 mV apart. xmkn pulls
-* low down against xmvq while the canary carries over four fifths of its
-* current. xmvf holds low up while the core is off.
+* current. The core needs the VSG of its pfet_01v8 diode, 1.10 V at ff and
+* 125 C and 1.27 V at ss and -40 C, plus its resistor's drop and a saturation
+* voltage. The canary is a twin of the core's K branch whose top sits half a
+* core resistor's drop lower, so it leaves saturation a little before the
+* core does, at every corner. xmkn pulls low down against xmvq while the
+* canary carries over four fifths of its current, and xmvf keeps xmkn off
+* while the core is off.
 xrm1 VDD km VSS sky130_fd_pr__res_high_po w=0.69 l=80          ; half of the core resistor
 xrm2 km ktop VSS sky130_fd_pr__res_high_po w=0.69 l=80
 xmkp pk pk ktop VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; twin of xmp2
