@@ -266,9 +266,13 @@ project that covers it.
        above the falling trip point at tt (5.4 mV at ff and 125 C), dips VBP by 12 mV,
        kicks the input and latches OUT low.
      - minor
-     - TRIM is static in use. The datasheet is to say how long OUT must be masked after a
-       change, from a recorded run.
-     - Not covered yet: the glitch record is the next part of the fourth release.
+     - TRIM is static in use, and the datasheet says so, with OUT masked for 10 µs after
+       any change. Only the mid-scale change with OUT high latches beyond the one-LSB
+       shift of the trip point, as far as 6.5 mV from the old code's falling trip point at
+       ff and 125 C, and the disturbance is over within 0.25 µs at every corner.
+     - The record-only glitch bench (runs/glitch, `make glitch`) at tt, ss_cold and
+       ff_hot, for changes at mid-scale and at both ends, with OUT high and low. It gates
+       nothing.
    * - R14
      - The supply monitor's threshold had a σ of 20 to 27 mV over mismatch, with 1.538 V
        at ss and -40 C, because its comparison ran at 1.44 to 1 rather than 2 to 1.

@@ -24,12 +24,19 @@ rising trip point stays within ±4 mV of VREF from -40 to 125 C and 1.62 to 1.98
 
 - **Normal mode** (TM low). The trim code on TRIM sets the DAC, TDO is 0 and the controller
   is held in reset. The hysteresis current flows only while OUT is high, so the rising trip
-  point is the one that test mode trims.
+  point is the one that test mode trims. TRIM must be static while OUT is in use. A
+  one-code change at mid-scale (15 to 16 or back) with OUT high can latch OUT low while VIN
+  still lies inside the hysteresis band of the new code, up to 6.5 mV above the falling
+  trip point of the old code at ff and 125 C and 4.0 mV at tt. After any change of TRIM,
+  OUT must be masked for 10 µs. The disturbance is over within 0.25 µs at every corner,
+  but with VIN within about 0.1 mV of the new trip point OUT took up to 9 µs to settle
+  (runs/glitch, `make glitch`, without mismatch).
 - **Test mode** (TM high). The hysteresis is off and a successive-approximation search sets
   the DAC from the MSB down. Each trial code is held for 64 TCK cycles and kept when OUT is
   high at the end of them. The found code is then shifted out on TDO.
 - **Power-up and supply dips**. OUT is held low while the supply monitor's UVLO is high,
-  below about 1.36 V at tt, and then until the trim DAC carries its current and about 8 µs
+  below about 1.43 V at tt (1.39 to 1.45 V at the three corners from -40 to 125 C),
+  which is where the reference's own K branch would leave saturation, and then until the trim DAC carries its current and about 8 µs
   more, so that the first decision is made with the trim in force. A dip of the supply
   below the monitor's threshold holds OUT low again and restarts the same wait. The
   reference settles within 0.7 µs of the supply reaching 90 % at every corner.
