@@ -160,6 +160,7 @@ Other targets, outside CI:
 | `make linearity` | The model's 32 trip points with DNL and INL at each corner, beside the transistors' at nine codes, into runs/model/. |
 | `make loop-kick` | Kicks the VGS/R loop at tt under the trapezoidal rule at 20 ps steps, with and without its compensation, into runs/loop_kick/. |
 | `make curve-data` | Hysteresis at five temperatures and delay at six overdrives, codes 0, 16 and 31, into runs/curves/ (about 3 minutes on two workers). |
+| `make glitch` | OUT after one-code changes of TRIM at mid-scale and at both ends, at the three corners, into runs/glitch/ (about 15 minutes on two workers). |
 | `make curves` | Draws the datasheet's curves, doc/curve_*.png, from the committed records with doc/plot_curves.py, and the core's picture. |
 | `make size` | Reruns the genetic search with its fixed seed (about 8 minutes on seven workers), and rewrites runs/sizing/ and ip/hostrim_comp_sizes.spice. |
 
@@ -192,5 +193,5 @@ The project needs these tools on the machine:
 | sizing/ | The genetic sizing tool, its comparator deck and the Pelgrom run. |
 | signoff/ | The three sign-off configurations, the locked limits and the pending list. |
 | tests/ | pytest tests, the controller's Icarus bench, and the planted faults. |
-| runs/ | Recorded runs: sign-off, sizing search, Pelgrom run, step ceilings, crossings, mismatch, the DR1 and DR3 comparisons, the model's linearity, the curves' data, the VGS/R loop's kick response, and the attempts at the open rows (runs/attempts/). |
+| runs/ | Recorded runs: sign-off, sizing search, Pelgrom run, step ceilings, crossings, mismatch, the DR1 and DR3 comparisons, the model's linearity, the curves' data, the VGS/R loop's kick response, the trim-change glitch, and the attempts at the open rows (runs/attempts/). |
 | doc/ | The datasheet with its curves and their script, the design review table, the design failures met so far, the controller note and the core's picture. |
