@@ -133,8 +133,8 @@ samples at -40 C, with the passives against the transistors, both in CI.
 These come from the same CI run (runs/signoff/hostrim_core, runs/signoff/hostrim_crossings).
 The crossings of the specification's ranges, the 200-sample mismatch runs and the
 comparisons of DR1 and DR3 are recorded outside CI in runs/crossings/, runs/mismatch/,
-runs/hyst_methods/ and runs/delay_search/, the model's linearity in runs/model/ and the
-curves' data in runs/curves/.
+runs/hyst_methods/ and runs/delay_search/, the model's linearity in runs/model/, the
+curves' data in runs/curves/ and OUT after a change of TRIM in runs/glitch/.
 
 ## Commands
 
