@@ -56,7 +56,7 @@ OUT = $(RECORDS)/$@
 STAMP = rm -rf $(OUT) && mkdir -p $(OUT) && git rev-parse --short HEAD > $(OUT)/commit && \
 	git status --porcelain --untracked-files=no > $(OUT)/changes
 
-.PHONY: crossings mismatch hyst-methods delay-search linearity curve-data loop-kick
+.PHONY: crossings mismatch hyst-methods delay-search linearity curve-data trim-curve loop-kick
 
 crossings: all
 	$(STAMP)
@@ -134,6 +134,22 @@ curve-data: all
 	start=$$(date +%s); \
 	$(SIM) signoff/hostrim.toml hyst --corner tt --at temp=-40,0,27,85,125 --out $(OUT)/hyst; \
 	$(SIM) tb/records/curves.toml overdrive --corner tt,ss_cold,ff_hot --out $(OUT)/overdrive; \
+	echo $$(($$(date +%s) - start)) > $(OUT)/wall_s
+	$(PYTHON) tb/records/collect.py $@
+
+# The trimmed error across the trim range, where trip_error_range holds only the
+# ends. Each corner runs at its own supply, since the row's supplies would
+# otherwise stand in for it.
+TRIM_TARGETS = -15,-12.5,-10,-7.5,-5,-2.5,0,2.5,5,7.5,10,12.5,15
+TRIM_TEMPS = -40,27,125
+TRIM = $(SIM) signoff/hostrim.toml trim --samples 0 --at target=$(TRIM_TARGETS) --at temp=$(TRIM_TEMPS)
+
+trim-curve: all
+	$(STAMP)
+	start=$$(date +%s); \
+	$(TRIM) --corner tt --at vdd=1.8 --out $(OUT)/tt; \
+	$(TRIM) --corner ss_cold --at vdd=1.62 --out $(OUT)/ss_cold; \
+	$(TRIM) --corner ff_hot --at vdd=1.98 --out $(OUT)/ff_hot; \
 	echo $$(($$(date +%s) - start)) > $(OUT)/wall_s
 	$(PYTHON) tb/records/collect.py $@
 

@@ -740,8 +740,120 @@ def curve_data():
     return problems
 
 
+# TRIMMED ERROR AGAINST THE OFFSET TRIMMED OUT
+
+TRIM_TEMPS = (-40, 27, 125)
+TRIM_TARGETS_MV = (-15, -10, -5, 0, 5, 10, 15)
+TRIM_LIMIT_MV = 4
+TRIM_RUN = r"(?P<corner>\w+?)_target_(?P<target>-?[\d.]+)_temp_(?P<temp>-?[\d.]+)_vdd_(?P<vdd>[\d.]+)"
+
+
+def spoken(words):
+    words = list(words)
+    return ", ".join(words[:-1]) + " and " + words[-1] if len(words) > 1 else "".join(words)
+
+
+def trim_curve():
+    name = "trim_curve"
+    build = BUILD / "trim-curve"
+    folders = [build / corner for corner in CURVE_CORNERS]
+    out = RUNS / name
+    out.mkdir(parents=True, exist_ok=True)
+    copy_values(folders, out / "values.csv")
+    all_figures(folders, out / "figures.csv")
+    corners = locked_corners()
+    commit = (build / "commit").read_text().strip() if (build / "commit").is_file() else ""
+    problems = []
+
+    # EVERY RUN AT ITS CORNER'S OWN SUPPLY
+    printed = {}
+    for folder in folders:
+        for bench, run, found in runs(folder):
+            where = re.fullmatch(TRIM_RUN, run)
+            if bench != "trim" or not where or where.group("corner") not in corners:
+                problems.append(f"the run {run} in {folder.name} is not read")
+                continue
+            corner = where.group("corner")
+            if float(where.group("vdd")) != float(corners[corner]["vdd"]):
+                problems.append(f"{run} ran at {where.group('vdd')} V, not at {corner}'s own supply")
+            printed[(corner, float(where.group("target")), float(where.group("temp")))] = (
+                float(where.group("vdd")), found)
+
+    # ONE FIGURE AT EVERY TARGET, TEMPERATURE AND CORNER
+    targets = sorted({key[1] for key in printed} | {float(target) for target in TRIM_TARGETS_MV})
+    curve_rows = []
+    for corner in CURVE_CORNERS:
+        for temp in TRIM_TEMPS:
+            for target in targets:
+                vdd, found = printed.get((corner, target, float(temp)), (None, {}))
+                error, code = found.get("trip_error_mv"), found.get("found_code")
+                if error is None or code is None:
+                    problems.append(f"no trimmed error at {corner}, {temp} C, target {target:g} mV")
+                    continue
+                curve_rows.append([corner, temp, f"{vdd:g}", f"{target:g}", int(code), f"{error:.3f}", commit])
+    write_csv(out / "trim_error.csv",
+              ["corner", "temp_c", "vdd_v", "target_mv", "code", "trip_error_mv", "commit"], curve_rows)
+
+    # WORST PER CORNER AND TEMPERATURE
+    worst_rows = []
+    for corner in CURVE_CORNERS:
+        for temp in TRIM_TEMPS:
+            mine = [row for row in curve_rows if row[0] == corner and row[1] == temp]
+            if not mine:
+                continue
+            worst = max(mine, key=lambda row: abs(float(row[5])))
+            low = min(float(row[5]) for row in mine)
+            high = max(float(row[5]) for row in mine)
+            state = "met" if abs(float(worst[5])) <= TRIM_LIMIT_MV else "missed"
+            worst_rows.append([corner, worst[2], temp, f"{low:.2f} to {high:.2f}", worst[5], worst[3],
+                               worst[4], state])
+
+    def code_table(corner):
+        rows = []
+        for target in targets:
+            cells = {row[1]: row for row in curve_rows if row[0] == corner and float(row[3]) == target}
+            code = next((row[4] for row in cells.values()), "")
+            rows.append([f"{target:g}", code] + [cells[temp][5] if temp in cells else "" for temp in TRIM_TEMPS])
+        return table(["Target (mV)", "Code"] + [f"{temp} C (mV)" for temp in TRIM_TEMPS], rows)
+
+    text = [
+        "# Trimmed error against the offset trimmed out",
+        "",
+        "Data for the datasheet's curve of the trip-point error after trim, which `make curves`",
+        "draws. The trip_error_range row holds this error only at tester targets 15 mV either side",
+        "of VREF, at -40 and 125 C and at 1.62 and 1.98 V.",
+        "",
+        "The trim bench, tb/trim.sp, searches the code at 27 C and 1.8 V for a tester target of",
+        f"{spoken(f'{target:g}' for target in targets)} mV from VREF, which stands for a part",
+        "whose trim must move its trip point that far. It then measures the rising trip point at",
+        f"{spoken(str(temp) for temp in TRIM_TEMPS)} C at each locked corner with the corner's own",
+        "supply, and the error is that trip point less the target, to 0.02 mV.",
+        "",
+        f"The runs were without mismatch {netlists(folders)}.",
+        *provenance("trim-curve", build),
+        "trim_error.csv holds the figures below, values.csv is copied from signoff's",
+        "spec/values.csv of each corner, and figures.csv holds every figure that the bench printed once.",
+        "",
+        "## Worst error at each corner and temperature",
+        "",
+        f"The limit is ±{TRIM_LIMIT_MV} mV, that of the trip_error row.",
+        "",
+        table(["Corner", "Supply (V)", "Temperature (C)", "Range (mV)", "Worst (mV)", "At target (mV)",
+               "Code", "Status"], worst_rows),
+        "",
+    ]
+    for corner in CURVE_CORNERS:
+        vdd = corners[corner]["vdd"]
+        text += [f"## Error at {corner}, {vdd:g} V", "", code_table(corner), ""]
+    if problems:
+        text += ["## Failed runs", ""] + [f"- {problem}" for problem in problems] + [""]
+    (out / "README.md").write_text("\n".join(text))
+    return problems
+
+
 RECORDS = {"crossings": crossings, "mismatch": mismatch, "hyst-methods": hyst_methods,
-           "delay-search": delay_search, "curve-data": curve_data}
+           "delay-search": delay_search, "curve-data": curve_data,
+           "trim-curve": trim_curve}
 
 
 def main(argv):
