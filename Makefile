@@ -155,12 +155,14 @@ trim-curve: all
 
 # DATASHEET CURVES
 # Drawn from the committed records only, with no simulation.
-CURVES = doc/curve_trip_code.png doc/curve_hysteresis.png doc/curve_delay.png doc/curve_trim_error.png
+CURVES = doc/curve_trip_code.png doc/curve_hysteresis.png doc/curve_delay.png doc/curve_trim_error.png \
+	doc/curve_trim_range.png
 
 .PHONY: curves
 curves: setup $(CURVES) core-png
 
-$(CURVES) &: doc/plot_curves.py runs/signoff/hostrim/values.csv runs/model/trip_points.csv runs/curves/hysteresis.csv runs/curves/delay.csv rtl/hostrim_model_tt.svh
+$(CURVES) &: doc/plot_curves.py runs/signoff/hostrim/values.csv runs/model/trip_points.csv runs/curves/hysteresis.csv runs/curves/delay.csv \
+		runs/trim_curve/trim_error.csv rtl/hostrim_model_tt.svh
 	$(PYTHON) doc/plot_curves.py
 
 # TESTS AND SIGN-OFF

@@ -9,9 +9,12 @@ doc/curve_delay.png         delay against overdrive at each locked corner (runs/
                             with the typical model's law (rtl/hostrim_model_tt.svh)
 doc/curve_trim_error.png    trimmed trip error of every sample at each corner, supply and
                             temperature (the release run's runs/signoff/hostrim/values.csv)
+doc/curve_trim_range.png    trimmed trip error against the offset trimmed out at each locked
+                            corner and three temperatures (runs/trim_curve/trim_error.csv)
 """
 
 import csv
+import math
 import re
 import sys
 from pathlib import Path
@@ -34,6 +37,7 @@ TRIP_LIMIT_MV = 4  # the specification's trip_error limit, ±
 HYST_LIMITS_MV = (10, 20)  # hysteresis, min and max
 DELAY_LIMIT_NS = 300  # delay at 10 mV overdrive, max
 DELAY_OVERDRIVE_MV = 10
+TEMP_STYLES = {-40: ("#1f77b4", "v-"), 27: ("#2ca02c", "o-"), 125: ("#d62728", "^-")}
 
 
 class CurveError(Exception):
@@ -189,8 +193,51 @@ def trim_error():
     save(figure, "curve_trim_error.png", "runs/signoff/hostrim/values.csv")
 
 
+# TRIMMED TRIP ERROR AGAINST THE OFFSET TRIMMED OUT
+def trim_range():
+    source = "runs/trim_curve/trim_error.csv"
+    found = rows(source)
+    points = {}
+    for row in found:
+        try:
+            key = (row["corner"], int(row["temp_c"]), float(row["vdd_v"]))
+            point = (float(row["target_mv"]), float(row["trip_error_mv"]))
+            if not all(map(math.isfinite, point)):
+                raise ValueError
+        except (KeyError, TypeError, ValueError):
+            raise CurveError(f"a row of {source} is not read at {row.get('corner')}, {row.get('temp_c')} C, "
+                             f"target {row.get('target_mv')} mV") from None
+        points.setdefault(key, []).append(point)
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(SIZE[0] * 1.6, SIZE[1]), sharey=True)
+    for axis, corner in zip(axes, CORNERS):
+        supplies = {key[2] for key in points if key[0] == corner}
+        if not supplies:
+            raise CurveError(f"{source} has no rows at {corner}")
+        if len(supplies) > 1:
+            raise CurveError(f"{source} mixes supplies at {corner}")
+        vdd = supplies.pop()
+        for temp, (colour, style) in TEMP_STYLES.items():
+            mine = sorted(points.get((corner, temp, vdd), []))
+            if not mine:
+                raise CurveError(f"{source} has no rows at {corner}, {temp} C")
+            axis.plot([point[0] for point in mine], [point[1] for point in mine], style, color=colour,
+                      markersize=4, linewidth=1, label=f"{temp} C")
+        for limit in (-TRIP_LIMIT_MV, TRIP_LIMIT_MV):
+            axis.axhline(limit, color="black", linestyle="--", linewidth=0.8)
+        axis.set_ylim(-TRIP_LIMIT_MV - 0.5, TRIP_LIMIT_MV + 0.5)
+        axis.set_xticks([-15, -10, -5, 0, 5, 10, 15])
+        axis.set_xlabel("Offset trimmed out, target − VREF (mV)", fontsize=8)
+        axis.set_title(f"{corner}, {vdd:g} V", fontsize=9)
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("Trip point − target after trim (mV)")
+    axes[0].legend(fontsize=7, loc="lower left")
+    figure.suptitle("Trimmed trip error across the trim range, trimmed at 27 C and 1.8 V (extracted core); "
+                    "limits dashed", fontsize=9)
+    save(figure, "curve_trim_range.png", source)
+
+
 def main():
-    for curve in (trip_code, hysteresis, delay, trim_error):
+    for curve in (trip_code, hysteresis, delay, trim_error, trim_range):
         curve()
 
 

@@ -10,8 +10,9 @@ plot_curves = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(plot_curves)
 
 RECORDS = ["runs/signoff/hostrim/values.csv", "runs/model/trip_points.csv", "runs/curves/hysteresis.csv",
-           "runs/curves/delay.csv", "rtl/hostrim_model_tt.svh"]
-CURVES = ["curve_trip_code.png", "curve_hysteresis.png", "curve_delay.png", "curve_trim_error.png"]
+           "runs/curves/delay.csv", "runs/trim_curve/trim_error.csv", "rtl/hostrim_model_tt.svh"]
+CURVES = ["curve_trip_code.png", "curve_hysteresis.png", "curve_delay.png", "curve_trim_error.png",
+          "curve_trim_range.png"]
 
 
 @pytest.fixture
@@ -50,4 +51,28 @@ def test_an_unread_trip_error_place_fails(copy):
     path = copy / "runs/signoff/hostrim/values.csv"
     path.write_text(path.read_text().replace("tt temp=-40 vdd=1.62 sample 1,", "tt somewhere,", 1))
     with pytest.raises(plot_curves.CurveError, match="not read"):
+        plot_curves.main()
+
+
+def test_a_missing_trim_curve_record_fails(copy):
+    (copy / "runs/trim_curve/trim_error.csv").unlink()
+    with pytest.raises(plot_curves.CurveError, match="trim_error.csv is missing"):
+        plot_curves.main()
+
+
+def test_an_unread_trimmed_error_fails(copy):
+    path = copy / "runs/trim_curve/trim_error.csv"
+    lines = path.read_text().splitlines()
+    fields = lines[1].split(",")
+    fields[5] = "nan"
+    path.write_text("\n".join([lines[0], ",".join(fields)] + lines[2:]) + "\n")
+    with pytest.raises(plot_curves.CurveError, match="not read"):
+        plot_curves.main()
+
+
+def test_a_temperature_without_trimmed_errors_fails(copy):
+    path = copy / "runs/trim_curve/trim_error.csv"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(line for line in lines if not line.startswith("ss_cold,125,")) + "\n")
+    with pytest.raises(plot_curves.CurveError, match="ss_cold, 125 C"):
         plot_curves.main()
