@@ -222,8 +222,8 @@ project that covers it.
        high with its inputs above its supply, and the hysteresis kept OUT high after the
        supply returned.
      - blocking
-     - A supply monitor in hostrim_bias raises UVLO below about 1.43 V at tt (1.39 to
-       1.45 V over the three corners from -40 to 125 C). UVLO forces OUT low and empties the hold's
+     - A supply monitor in hostrim_bias raises UVLO below about 1.41 V at tt (1.354 to 1.454 V
+       over the three corners from -40 to 125 C). UVLO forces OUT low and empties the hold's
        release capacitor, so each return of the supply waits for the DAC again.
      - Rows dip_hold and dip_recovery on the dip bench (dips to 0, 0.6, 1.0 and 1.2 V at
        codes 0, 16 and 31 with VIN 2 mV inside the band, at every corner), and row
@@ -280,9 +280,10 @@ project that covers it.
      - A first fix, two NMOS VGS at mirrored core currents, cut σ to 6.3 to 7.9 mV, but
        its threshold fell to 1.22 V at ff and 125 C, below the 1.36 V that the beta
        multiplier's own K branch needs there, and the power-up row at 2 mV missed at code
-       31. The monitor is now a canary of that K branch, whose top sits half a core
-       resistor's drop below VDD, so it follows the pfet_01v8 VSG that the core needs:
-       1.391 to 1.452 V at the three corners from -40 to 125 C (doc/failures.md).
+       31. The monitor now compares pg with rs in a low-threshold PMOS pair whose pg side
+       is eight times wider, so it releases once the K branch has n*UT*ln(8) of headroom
+       and follows the pfet_01v8 VSG that the core needs: 1.354 to 1.454 V at the three corners
+       from -40 to 125 C, σ 11.0 to 11.8 mV over samples (doc/failures.md).
      - Rows monitor_threshold_samples and monitor_floor over 20 samples, and
        monitor_threshold at its nominal corners.
    * - R15

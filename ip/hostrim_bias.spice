@@ -171,29 +171,29 @@ xmpha VBH VBH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.5
 
 * SUPPLY MONITOR
 * UVLO is high while the supply is too low for the reference to hold its
-* current. The core needs the VSG of its pfet_01v8 diode, 1.10 V at ff and
-* 125 C and 1.27 V at ss and -40 C, plus its resistor's drop and a saturation
-* voltage. The canary is a twin of the core's K branch whose top sits half a
-* core resistor's drop lower, so it leaves saturation a little before the
-* core does, at every corner. xmkn pulls low down against xmvq while the
-* canary carries over four fifths of its current, and xmvf keeps xmkn off
-* while the core is off.
-xrm1 VDD km VSS sky130_fd_pr__res_high_po w=0.69 l=80          ; half of the core resistor
-xrm2 km ktop VSS sky130_fd_pr__res_high_po w=0.69 l=80
-xmkp pk pk ktop VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; twin of xmp2
-xmka pk nb rk VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; twins of xmn2a to xmn2d
-xmkb pk nb rk VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmkc pk nb rk VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmkd pk nb rk VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrk1 rk rk1 VSS sky130_fd_pr__res_high_po w=0.69 l=80          ; twin of the core resistor
-xrk2 rk1 rk2 VSS sky130_fd_pr__res_high_po w=0.69 l=80
-xrk3 rk2 rk3 VSS sky130_fd_pr__res_high_po w=0.69 l=80
-xrk4 rk3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=80
-xmkq kd pk ktop VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; a quarter of the canary's current
-xmkm kd kd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmkn low kd foot VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* current. The core's K branch needs pg above rs by a saturation voltage, and
+* pg sits a pfet_01v8 VSG below VDD, 1.10 V at ff and 125 C and 1.27 V at ss
+* and -40 C, which no pair of NMOS VGS tracks. A low-threshold PMOS pair
+* therefore compares pg with rs directly. Its pg side is eight times wider, so
+* the rs side takes the tail once pg - rs passes n*UT*ln(8), 60 to 100 mV from
+* -40 to 125 C, and mdb then turns xmvs on against xmvq. xmvf keeps xmvs off
+* while the core is off. The pair's gates take no current from the core.
+xmut mcs pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; tail, about a quarter of the core current
+* pg side, eight units
+xmua1 mda pg mcs VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmua2 mda pg mcs VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmua3 mda pg mcs VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmua4 mda pg mcs VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmua5 mda pg mcs VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmua6 mda pg mcs VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmua7 mda pg mcs VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmua8 mda pg mcs VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmub mdb rs mcs VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; rs side, one unit
+xmum mda mda VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; low-threshold mirror, for headroom under the pair
+xmun mdb mda VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmvs low mdb foot VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; mdb swings only to about 0.5 V
 xmvf foot nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; twice xmn1, never the limit once the core runs
-xmvq low pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; four fifths of xmkq's share
+xmvq low pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; weak pull-up, so xmvs wins from a small overdrive
 xmi1n lowb low VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmi1p lowb low VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmi2n UVLO lowb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -35,8 +35,8 @@ rising trip point stays within ±4 mV of VREF from -40 to 125 C and 1.62 to 1.98
   the DAC from the MSB down. Each trial code is held for 64 TCK cycles and kept when OUT is
   high at the end of them. The found code is then shifted out on TDO.
 - **Power-up and supply dips**. OUT is held low while the supply monitor's UVLO is high,
-  below about 1.43 V at tt (1.39 to 1.45 V at the three corners from -40 to 125 C),
-  which is where the reference's own K branch would leave saturation, and then until the trim DAC carries its current and about 8 µs
+  below about 1.41 V at tt (1.354 to 1.454 V at the three corners from -40 to 125 C),
+  just above where the reference's own K branch would leave saturation, and then until the trim DAC carries its current and about 8 µs
   more, so that the first decision is made with the trim in force. A dip of the supply
   below the monitor's threshold holds OUT low again and restarts the same wait. The
   reference settles within 0.7 µs of the supply reaching 90 % at every corner.

@@ -293,11 +293,17 @@ needed about 1.48 and 1.36 V. Four recorded attempts kept the two VGS and added 
 drop; the resistor corner moved that drop by 55 to 70 mV and left no room under 1.55 V at
 the ss crossing.
 
-The monitor is now a canary of the K branch: twins of xmp2, of the four K nfets and of the
-core resistor, with the canary's top half a core resistor's drop below VDD, so it leaves
-saturation a little before the core does. A quarter of its current pulls the comparison
-node down against four fifths of that from pg. The threshold reads 1.391 to 1.452 V at the
-three corners from -40 to 125 C (monitor bench, schematic), and the startup bench at
-ff_hot, code 31 reads 0 µs. A low-threshold core mirror (attempt 5 in
-runs/attempts/powerup_hold.md) also passed that case, but it moved every current of the
-reference and still left about 1 mV of droop by 1.3 V.
+A canary, a twin of the K branch with its top half a core resistor's drop lower, tracked
+the core at nominal (1.39 to 1.45 V) but failed over mismatch: its current falls softly,
+it was compared at 1.25 to 1 in weak inversion, and over 13 samples at ss and -40 C it
+released anywhere from 1.10 to 1.54 V, or never. That was R14's first fault again.
+
+The monitor now compares pg with rs directly, in a low-threshold PMOS pair with eight units
+on the pg side and one on the rs side. The rs side takes the tail once pg - rs passes
+n*UT*ln(8), 60 to 100 mV from -40 to 125 C, and its output turns a low-threshold NMOS on
+against a weak pull-up. The threshold is thus the core's own VSG plus rs and that offset,
+1.354 to 1.454 V at the three corners from -40 to 125 C, with σ 11.0 mV over 20 samples at ff and
+125 C and 11.8 mV over 13 at ss and -40 C (monitor bench, schematic). The startup and dip
+benches at ff_hot, code 31 read 0 µs. A low-threshold core mirror (attempt 5 in
+runs/attempts/powerup_hold.md) also passed the startup case, but it moved every current of
+the reference and still left about 1 mV of droop by 1.3 V.

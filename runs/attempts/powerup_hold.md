@@ -23,7 +23,8 @@ attempt 2's lines too).
 | 2. Six poly segments in series with the first VGS, low-threshold sensor | 1.546 V | 1.491 V | 1.411 V | 1.334 V |
 | 3. Four segments, low-threshold sensor | 1.481 V | 1.431 V | 1.321 V | 1.138 V, and no release at -40 and 27 C |
 | 4. As 2, the drop in poly of the core resistor's width | 1.539 V | 1.484 V | | 1.309 V |
-| 6. A canary of the core's K branch (the product) | | 1.448 V | 1.429 V | 1.417 V |
+| 6. A canary of the core's K branch | | 1.448 V | 1.429 V | 1.417 V |
+| 7. A PMOS pair comparing pg with rs (the product) | | 1.454 V | 1.414 V | 1.366 V |
 
 ## 1. Two NMOS VGS against the supply
 
@@ -77,12 +78,29 @@ attempt 2's lines too).
   corner and crossing. The trip point still falls about 1 mV by 1.3 V through the replica and
   the regenerated pg, so the monitor must track the core's headroom in any case.
 
-## 6. A canary of the core's K branch (the product)
+## 6. A canary of the core's K branch
 
-- Tried: the monitor is rebuilt around the failure that attempt 5 found. A twin of xmp2 and
-  of the four K-branch nfets with a twin of the core resistor, whose top sits half a core
-  resistor's drop below VDD, leaves saturation a little before the core does. A quarter of
-  its current pulls low down against four fifths of that from pg. Its threshold then
-  follows the pfet_01v8 VSG that the core needs, and not two NMOS VGS.
-- Figure: 1.391 to 1.452 V over the three corners at -40, 27 and 125 C (monitor bench,
-  schematic, no samples); the startup bench at ff_hot, code 31 reads 0 us.
+- Tried: a twin of xmp2 and of the four K-branch nfets with a twin of the core resistor,
+  whose top sits half a core resistor's drop below VDD, so that it leaves saturation a
+  little before the core does. A quarter of its current pulled the comparison node down
+  against a fifth of the core's from pg.
+- Figure: 1.391 to 1.452 V nominal over the three corners at -40, 27 and 125 C, and the
+  startup bench at ff_hot, code 31 read 0 us. Over 13 mismatch samples at ss_cold and
+  -40 C the threshold ran from 1.10 to 1.54 V, and two samples never released below
+  1.98 V.
+- Why not: the canary's current falls softly, by half over about 200 mV of supply, and
+  it was compared at 1.25 to 1 in weak inversion, where two w1 l8 mirrors differ by 15 %
+  in one sample. That is the first monitor's fault of R14 again. Below about 1.1 V both
+  sides fall together, so the ratio no longer tells the canary from the core.
+
+## 7. A PMOS pair comparing pg with rs (the product)
+
+- Tried: the core's K branch is in saturation when pg stands a few UT above rs. A
+  low-threshold PMOS pair compares the two directly, with eight units on the pg side
+  and one on the rs side, so the rs side takes the tail once pg - rs passes n*UT*ln(8).
+  Its output turns a low-threshold NMOS on against a weak pull-up from pg. The
+  threshold is then the core's own pfet_01v8 VSG plus rs and that offset, and no VGS
+  of another device.
+- Figure: 1.354 to 1.454 V (monitor bench, schematic, no samples). Over 20 samples at ff_hot
+  and 125 C, 1.346 to 1.389 V (σ 11.0 mV); over 13 samples at ss_cold and -40 C, 1.436
+  to 1.476 V (σ 11.8 mV). The startup and dip benches at ff_hot, code 31 read 0 us.
