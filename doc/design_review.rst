@@ -283,7 +283,7 @@ project that covers it.
        31. The monitor now compares pg with rs in a low-threshold PMOS pair whose pg side
        is eight times wider, so it releases once the K branch has n*UT*ln(8) of headroom
        and follows the pfet_01v8 VSG that the core needs: 1.354 to 1.454 V at the three corners
-       from -40 to 125 C, σ 11.0 to 11.8 mV over samples (doc/failures.md).
+       from -40 to 125 C, σ 10.8 and 11.0 mV over 20 samples (doc/failures.md).
      - Rows monitor_threshold_samples and monitor_floor over 20 samples, and
        monitor_threshold at its nominal corners.
    * - R15

@@ -72,7 +72,7 @@ bottom.
 ## Results
 
 Every figure below comes from CI's sign-off run of signoff/hostrim.toml on a clean clone of
-commit 1233b7d (runs/signoff/hostrim), made with the extracted core in every bench and the
+commit 651bf84 (runs/signoff/hostrim), made with the extracted core in every bench and the
 reference, hysteresis source and buffer as schematics. The schematic column repeats the
 third release's run with the core's schematic in place of its layout
 (runs/signoff/schematic_core) and has no figure for the later rows. The model row compares
@@ -81,7 +81,7 @@ corners (tt; ss, 1.62 V, -40 C; ff, 1.98 V, 125 C) and each row's own conditions
 
 | Row | Limit | At tt | Worst, extracted core | Worst, schematic core (third release) | Status |
 |---|---|---|---|---|---|
-| Trip-point error after trim, 20 samples, -40 and 125 C, 1.62 and 1.98 V | ±4 mV | -0.58 to 0.56 mV | -0.58 to 0.60 mV | -1.12 to 0.74 mV | met |
+| Trip-point error after trim, 20 samples, -40 and 125 C, 1.62 and 1.98 V | ±4 mV | -0.56 to 0.60 mV | -0.58 to 0.60 mV | -1.12 to 0.74 mV | met |
 | Trip-point error after trim against VREF ± 15 mV, -40 and 125 C, 1.62 and 1.98 V, the project's own row | ±4 mV | -0.36 to 0.46 mV | -0.44 to 0.48 mV | | met |
 | LSB drift from its 27 C value at -40 and 125 C, the project's own row | ±2 % | -0.47 to 1.07 % | -0.83 to 1.07 % | | met |
 | Trim range at 27 C, smaller side | ≥ 15 mV | 15.69 mV | 15.59 mV (ff, 1.62 V) | 15.39 mV | met |
@@ -89,26 +89,26 @@ corners (tt; ss, 1.62 V, -40 C; ff, 1.98 V, 125 C) and each row's own conditions
 | Delay at 10 mV overdrive | ≤ 300 ns | 188 ns | 193 ns (ss, -40 C) | 141 ns | met |
 | Hysteresis, codes 0, 16 and 31 | 10 to 20 mV | 14.0 to 14.7 mV | 13.4 to 15.6 mV | 13.4 to 15.6 mV | met |
 | Trip-point shift from 1.62 to 1.98 V | ≤ 2 mV | 0.00 mV | 0.02 mV | 0.02 mV | met |
-| Supply current | ≤ 40 µA | 20.8 µA | | 23.4 µA | met |
-| Shared reference on its own supply, the project's own row | ≤ 7.0 µA | 5.49 µA | | | met |
+| Supply current | ≤ 40 µA | 20.6 µA | | 23.4 µA | met |
+| Shared reference on its own supply, the project's own row | ≤ 7.0 µA | 5.21 µA | | | met |
 | One channel with its bias taps, on its own supply, the project's own row | ≤ 15.5 µA | 15.35 µA | | | met |
 | Test-mode search against the best code | ≤ 1 LSB | 0 | 0 | 1 | met |
 | Channel from power-up, wrong decisions | 0 | 0 | 0 | 0 | met |
-| Reference start-up after 90 % of the supply | ≤ 50 µs | 1.16 µs | 1.46 µs (ss) | 0.59 µs | met |
+| Reference start-up after 90 % of the supply | ≤ 50 µs | 1.25 µs | 1.58 µs (ss) | 0.59 µs | met |
 | Phase margin of the reference's VGS/R loop | ≥ 45° | 56.8° | 54.6° (ff) | | met |
-| OUT high during power-up, VIN 2 mV below the trip point, codes 0, 16, 24 and 31, the project's own row | 0 | 0 | 1368.6 µs (ff, code 31, 1 ms ramp) | | missed at ff, code 31, listed in signoff/pending |
+| OUT high during power-up, VIN 2 mV below the trip point, codes 0, 16, 24 and 31, the project's own row | 0 | 0 | 0 | | met |
 | Power-up with VIN 2 mV above the trip point, codes 0 and 31: copies without exactly one rise after bias, the project's own row | 0 | 0 | 0 | | met |
 | OUT high during power-up, one channel at code 31 on a 1 µs ramp, VIN 2 mV below the trip point, the project's own row | 0 | 0 | 0 | | met |
 | OUT high over supply dips to 0, 0.6, 1.0 and 1.2 V, VIN 2 mV below the trip point, codes 0, 16 and 31, the project's own row | 0 | 0 | 0 | | met |
 | Dips after which OUT is not high again, VIN 2 mV above the trip point, the project's own row | 0 | 0 | 0 | | met |
-| Supply above which the monitor releases the comparator, -40, 27 and 125 C, the project's own row | ≤ 1.55 V | 1.36 V (27 C) | 1.47 V (ss, -40 C) | | met |
-| The same over 20 samples at ss and -40 C, the project's own row | ≤ 1.55 V | | 1.48 V (σ 7.3 mV) | | met |
-| The same over 20 samples at ff and 125 C, the project's own row | ≥ 1.12 V | | 1.21 V (σ 7.9 mV) | | met |
+| Supply above which the monitor releases the comparator, -40, 27 and 125 C, the project's own row | ≤ 1.55 V | 1.41 V (27 C) | 1.45 V (ss, -40 C) | | met |
+| The same over 20 samples at ss and -40 C, the project's own row | ≤ 1.55 V | | 1.48 V (σ 10.8 mV) | | met |
+| The same over 20 samples at ff and 125 C, the project's own row | ≥ 1.12 V | | 1.35 V (σ 11.0 mV) | | met |
 | Model trip point against the transistors, codes 0, 4, ..., 28 and 31 | ≤ 0.5 mV | 0.010 mV | 0.012 mV (ss) | | met |
 | Controller through the OpenROAD flow: violations, worst setup and hold slack (slow and fast, 5 % derate) | 0, ≥ 0 ns, ≥ 0 ns | 0, 9.28 ns, 0.14 ns | | | met |
 | Controller bench around the model, and reset test | 0 failures, 0 unknown outputs | 0, 0 | | | met |
 | Untrimmed offset sigma (stretch), 20 samples | ≤ 4 mV | 1.01 mV | | 0.88 mV | met |
-| Trip-point error after trim, 20 samples and against VREF ± 15 mV (stretch) | ±1 mV | -0.58 to 0.56 mV | -0.58 to 0.60 mV | | met |
+| Trip-point error after trim, 20 samples and against VREF ± 15 mV (stretch) | ±1 mV | -0.56 to 0.60 mV | -0.58 to 0.60 mV | | met |
 | Delay (stretch) | ≤ 150 ns | 188 ns | 193 ns | 141 ns | missed |
 
 The monitor's σ comes from dc sweeps in 2.5 mV steps, so it is coarse. The trip-point

@@ -66,7 +66,7 @@ The analog figures are simulated with the drawn and extracted comparator and tri
 the reference, hysteresis source and output buffer as schematics, at the three locked
 corners: tt (1.8 V, 27 C); ss, 1.62 V, -40 C, res and cap high; ff, 1.98 V, 125 C, res and cap
 low. A row's own conditions set the temperature and supply where it names them. The source
-is CI's sign-off run of signoff/hostrim.toml on a clean clone of commit 1233b7d
+is CI's sign-off run of signoff/hostrim.toml on a clean clone of commit 651bf84
 (runs/signoff/hostrim), where the logic bench runs the controller around the model and the
 flow bench takes it through the stock OpenROAD flow. The 200-sample mismatch record
 (runs/mismatch) and the model's linearity record (runs/model) predate the rebuilt reference
@@ -74,7 +74,7 @@ of the fourth release's second part. The From column names the netlist behind ea
 
 | Parameter | Conditions | Limit | Typical | Worst | Worst at | From |
 |---|---|---|---|---|---|---|
-| Trip-point error after trim | 20 samples, -40 and 125 C, 1.62 and 1.98 V | ±4 mV | -0.58 to 0.56 mV | -0.58 to 0.60 mV | ff, 125 C, 1.98 V | extracted core, runs/signoff/hostrim |
+| Trip-point error after trim | 20 samples, -40 and 125 C, 1.62 and 1.98 V | ±4 mV | -0.56 to 0.60 mV | -0.58 to 0.60 mV | tt, 125 C, 1.62 V | extracted core, runs/signoff/hostrim |
 | Trip-point error after trim, offset at the range's ends | tester target VREF ± 15 mV, -40 and 125 C, 1.62 and 1.98 V | ±4 mV | -0.36 to 0.46 mV | -0.44 to 0.48 mV | ff, 125 C, 1.62 V | extracted core, runs/signoff/hostrim |
 | LSB drift from its 27 C value | -40 and 125 C | ±2 % | -0.47 to 1.07 % | -0.83 to 1.07 % | tt, -40 C | extracted core, runs/signoff/hostrim |
 | Trim range, smaller side | 27 C, 1.62 to 1.98 V | ≥ 15 mV | 15.69 mV | 15.59 mV | ff, 1.62 V | extracted core, runs/signoff/hostrim |
@@ -82,17 +82,17 @@ of the fourth release's second part. The From column names the netlist behind ea
 | Propagation delay, slower edge | 10 mV overdrive, logic-gate load, -40 and 125 C | ≤ 300 ns | 153 to 188 ns | 193 ns | ss, -40 C | extracted core, runs/signoff/hostrim |
 | Hysteresis | codes 0, 16 and 31, -40 and 125 C | 10 to 20 mV | 14.0 to 14.7 mV | 13.4 to 15.6 mV | ss, 125 C and ff, -40 C | extracted core, runs/signoff/hostrim |
 | Trip-point shift, 1.62 to 1.98 V | one trim code, -40 and 125 C | ≤ 2 mV | 0.00 mV | 0.02 mV | ss, 125 C | extracted core, runs/signoff/hostrim |
-| Supply current | idle, larger of OUT high and low | ≤ 40 µA | 20.8 µA | | tt only | extracted core, runs/signoff/hostrim |
-| Reference current on its own supply | code 16, the channel's bias taps not counted | ≤ 7.0 µA | 5.49 µA | | tt only | reference as schematic, runs/signoff/hostrim |
+| Supply current | idle, larger of OUT high and low | ≤ 40 µA | 20.6 µA | | tt only | extracted core, runs/signoff/hostrim |
+| Reference current on its own supply | code 16, the channel's bias taps not counted | ≤ 7.0 µA | 5.21 µA | | tt only | reference as schematic, runs/signoff/hostrim |
 | One channel with its bias taps | code 16, the larger of OUT low and high | ≤ 15.5 µA | 15.35 µA | | tt only | extracted core, runs/signoff/hostrim |
-| Reference start-up | after the supply reaches 90 %, slower of a 1 µs and a 1 ms ramp | ≤ 50 µs | 1.16 µs | 1.46 µs | ss, -40 C | extracted core, runs/signoff/hostrim |
-| OUT high during power-up | VIN 2 mV below the rising trip point, codes 0, 16, 24 and 31, 1 µs and 1 ms ramps, from VDD = 0.6 V on | 0 µs | 0 | 1368.6 µs, missed | ff, 125 C, code 31, 1 ms ramp | extracted core, runs/signoff/hostrim |
+| Reference start-up | after the supply reaches 90 %, slower of a 1 µs and a 1 ms ramp | ≤ 50 µs | 1.25 µs | 1.58 µs | ss, -40 C | extracted core, runs/signoff/hostrim |
+| OUT high during power-up | VIN 2 mV below the rising trip point, codes 0, 16, 24 and 31, 1 µs and 1 ms ramps, from VDD = 0.6 V on | 0 µs | 0 | 0 | all three | extracted core, runs/signoff/hostrim |
 | Power-up above the trip point, wrong copies | VIN 2 mV above the rising trip point, codes 0 and 31: OUT rises once after bias and ends high | 0 | 0 | 0 | all three | extracted core, runs/signoff/hostrim |
 | OUT high on a fast power-up | one channel, code 31, 1 µs ramp, VIN 2 mV below the rising trip point | 0 µs | 0 | 0 | all three | extracted core, runs/signoff/hostrim |
 | OUT high over supply dips | dips of 50 µs to 0, 0.6, 1.0 and 1.2 V with 1 µs edges, VIN 2 mV below the rising trip point, codes 0, 16 and 31 | 0 µs | 0 | 0 | all three | extracted core, runs/signoff/hostrim |
 | Dips after which OUT is not high again | VIN 2 mV above the rising trip point, from 40 µs after the supply returns | 0 | 0 | 0 | all three | extracted core, runs/signoff/hostrim |
-| Supply monitor release | dc sweep of the supply, -40, 27 and 125 C | ≤ 1.55 V | 1.36 V at 27 C | 1.47 V; lowest 1.22 V | ss, -40 C; ff, 125 C | reference as schematic, runs/signoff/hostrim |
-| Supply monitor release over mismatch | 20 samples at ss, -40 C, and at ff, 125 C | ≤ 1.55 V and ≥ 1.12 V | | 1.48 V (σ 7.3 mV) and 1.21 V (σ 7.9 mV) | ss, -40 C; ff, 125 C | reference as schematic, runs/signoff/hostrim |
+| Supply monitor release | dc sweep of the supply, -40, 27 and 125 C | ≤ 1.55 V | 1.41 V at 27 C | 1.45 V; lowest 1.35 V | ss, -40 C; ss, 125 C | reference as schematic, runs/signoff/hostrim |
+| Supply monitor release over mismatch | 20 samples at ss, -40 C, and at ff, 125 C | ≤ 1.55 V and ≥ 1.12 V | | 1.48 V (σ 10.8 mV) and 1.35 V (σ 11.0 mV) | ss, -40 C; ff, 125 C | reference as schematic, runs/signoff/hostrim |
 | Phase margin of the VGS/R loop | loop broken at the follower's gate, double injection | ≥ 45° | 56.8° | 54.6° | ff, 125 C | reference as schematic, runs/signoff/hostrim |
 | Channel from power-up, wrong decisions | VIN across both trip points | 0 | 0 | 0 | all three | extracted core, runs/signoff/hostrim |
 | Test-mode search error | controller in d_cosim, against the best code | ≤ 1 LSB | 0 | 0 | all three | extracted core, runs/signoff/hostrim |
@@ -107,12 +107,9 @@ of the fourth release's second part. The From column names the netlist behind ea
 The trip-point error after trim holds for any offset that the trim removes from -15 to
 +15 mV. Without mismatch it stays between -0.72 and +0.66 mV over that range at each corner
 from -40 to 125 C (runs/trim_curve, curve below).
-The stretch delay is missed at every corner and stands in signoff/pending too. The supply
+The stretch delay is missed at every corner and stands in signoff/pending. The supply
 current includes the reference and one channel. The monitor's σ comes from dc sweeps in
-2.5 mV steps, so it is coarse. The logic rows of that run used rtl/hostrim_model_tt.svh as
-written before the step resistor's last change of 1 %. It was written again afterwards from
-a model run at tt (commit 3ee1292), and the logic bench gave 0 failures and 0 unknown
-outputs with it, run outside CI.
+2.5 mV steps, so it is coarse. The logic rows ran on rtl/hostrim_model_tt.svh as written at commit 3ee1292.
 
 The core of comparator and trim DAC covers 8559.4 µm² (signoff/hostrim_core.toml).
 

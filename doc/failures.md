@@ -302,8 +302,8 @@ The monitor now compares pg with rs directly, in a low-threshold PMOS pair with 
 on the pg side and one on the rs side. The rs side takes the tail once pg - rs passes
 n*UT*ln(8), 60 to 100 mV from -40 to 125 C, and its output turns a low-threshold NMOS on
 against a weak pull-up. The threshold is thus the core's own VSG plus rs and that offset,
-1.354 to 1.454 V at the three corners from -40 to 125 C, with σ 11.0 mV over 20 samples at ff and
-125 C and 11.8 mV over 13 at ss and -40 C (monitor bench, schematic). The startup and dip
+1.354 to 1.454 V at the three corners from -40 to 125 C, with σ 11.0 mV at ff and 125 C
+and 10.8 mV at ss and -40 C over 20 samples each (CI's run, runs/signoff/hostrim). The startup and dip
 benches at ff_hot, code 31 read 0 µs. A low-threshold core mirror (attempt 5 in
 runs/attempts/powerup_hold.md) also passed the startup case, but it moved every current of
 the reference and still left about 1 mV of droop by 1.3 V.
