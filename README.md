@@ -128,7 +128,7 @@ samples at -40 C, with the passives against the transistors, both in CI.
 | hostrim_crossings | Trim range, smaller side | ≥ 15 mV | 15.21 mV | ff, res and cap high, 1.62 V |
 | hostrim_crossings | Largest trim step | ≤ 1.2 mV | 1.13 mV | ss, res and cap low, 1.98 V |
 | hostrim_crossings | LSB drift from 27 C, -40 and 125 C | ±2 % | 1.82 % | ff, res and cap high, -40 C |
-| hostrim_crossings | Monitor release over 20 samples, -40 C | ≤ 1.55 V | 1.521 V (σ 6.9 mV) | ss, res and cap low |
+| hostrim_crossings | Monitor release over 20 samples, -40 C | ≤ 1.55 V | 1.529 V (σ 11.4 mV) | ss, res and cap low |
 
 These come from the same CI run (runs/signoff/hostrim_core, runs/signoff/hostrim_crossings).
 The crossings of the specification's ranges, the 200-sample mismatch runs and the
