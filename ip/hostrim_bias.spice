@@ -175,12 +175,12 @@ xmpha VBH VBH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.5
 * pg sits a pfet_01v8 VSG below VDD, 1.10 V at ff and 125 C and 1.27 V at ss
 * and -40 C, which no pair of NMOS VGS tracks. A low-threshold PMOS pair
 * therefore compares pg with rs directly. Its pg side is eight times wider, so
-* the rs side takes the tail once pg - rs passes n*UT*ln(8), 60 to 100 mV from
-* -40 to 125 C, and mdb then turns xmvs on against xmvq. xmvf keeps xmvs off
+* the rs side takes the tail once pg - rs passes n*UT*ln(8), about 60 to 100 mV
+* from -40 to 125 C, and mdb then turns xmvs on against xmvq. xmvf keeps xmvs off
 * while the core is off. The pair's gates take no current from the core.
 xmut mcs pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; tail, about a quarter of the core current
 * pg side, eight units
-xmua1 mda pg mcs VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmua1 mda pg mcs VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; 2/2 units for a small load on pg; 2/4 units gave sigma 10.6 mV over 9 samples at ss, -40 C
 xmua2 mda pg mcs VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmua3 mda pg mcs VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmua4 mda pg mcs VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -39,10 +39,13 @@ def test_a_missing_record_fails(copy):
         plot_curves.main()
 
 
-def test_a_corner_without_delays_fails(copy):
-    path = copy / "runs/curves/delay.csv"
+def drop_lines(path, start):
     lines = path.read_text().splitlines()
-    path.write_text("\n".join(line for line in lines if not line.startswith("ff_hot,")) + "\n")
+    path.write_text("\n".join(line for line in lines if not line.startswith(start)) + "\n")
+
+
+def test_a_corner_without_delays_fails(copy):
+    drop_lines(copy / "runs/curves/delay.csv", "ff_hot,")
     with pytest.raises(plot_curves.CurveError, match="ff_hot"):
         plot_curves.main()
 
@@ -71,8 +74,6 @@ def test_an_unread_trimmed_error_fails(copy):
 
 
 def test_a_temperature_without_trimmed_errors_fails(copy):
-    path = copy / "runs/trim_curve/trim_error.csv"
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(line for line in lines if not line.startswith("ss_cold,125,")) + "\n")
+    drop_lines(copy / "runs/trim_curve/trim_error.csv", "ss_cold,125,")
     with pytest.raises(plot_curves.CurveError, match="ss_cold, 125 C"):
         plot_curves.main()

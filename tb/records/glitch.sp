@@ -242,7 +242,7 @@ foreach state 1 -1
             set settle_flip = $settle
             set co_settle_flip = $co_settle
             if $before > 0
-                          set settle_flip = 999
+              set settle_flip = 999
               set co_settle_flip = 999
             end
           end
