@@ -24,8 +24,9 @@ xfix vdd 0 vins vrefs c4 c3 c2 c1 c0 ctm out hostrim_fixture
 * normal-mode trip points come from settled levels of transient staircases
 * of 2 and 0.2 mV. Each starts 80 mV beyond VREF, outside the band, and
 * approaches in 40 us to avoid the overshoot of a fast step. Test mode has
-* one branch, and its trip for the small overdrive comes from dc sweeps down
-* to 1 uV steps. A delay runs from VIN at the pin, after the 100 kOhm,
+* one branch, and its trip for the small overdrive comes from ops, each
+* solved afresh as a dc point is, halving 80 mV around VREF 16 times to
+* 1.2 uV; a trip outside those 80 mV prints no figure. A delay runs from VIN at the pin, after the 100 kOhm,
 * crossing the trip to OUT crossing VDD/2. Trip points are printed in V as
 * VIN - VREF.
 .control
@@ -151,30 +152,32 @@ end
 alterparam code = 16
 alterparam testmode = 1
 reset
-dc vin -40m 40m 1m
-let outn = v(out)/v(vdd)
-meas dc trip_tm_coarse when outn=0.5 rise=1
-let low = trip_tm_coarse - 1m
-let high = trip_tm_coarse + 1m
-set low = $&low
-set high = $&high
-
-dc vin $low $high 0.02m
-let outn = v(out)/v(vdd)
-meas dc trip_tm_fine when outn=0.5 rise=1
-let low = trip_tm_fine - 0.03m
-let high = trip_tm_fine + 0.03m
-set low = $&low
-set high = $&high
-
-dc vin $low $high 1u
-let outn = v(out)/v(vdd)
-meas dc trip_tm_v when outn=0.5 rise=1
+op
+let half = v(vdd) / 2
+set threshold = $&half
+set low = -40m
+set high = 40m
+repeat 16
+  let middle = ($low + $high) / 2
+  set middle = $&middle
+  alter vin dc = $middle
+  op
+  if v(out) > $threshold
+    set high = $middle
+  else
+    set low = $middle
+  end
+end
+set inside = 1
+if ($low = -40m) | ($high = 40m)
+  set inside = 0
+end
+let trip_tm_v = ($low + $high) / 2
 let final = trip_tm_v + 0.05m
 let start = trip_tm_v - 30m
-set trip = $&trip_tm_v
 set final = $&final
 set start = $&start
+set trip = $&trip_tm_v
 
 * 0.05 LSB FROM THE RAILED STATE
 * OUT gets 80 us, more than the 64 us that the search waits for a bit.
@@ -191,7 +194,11 @@ let vinp = v(xfix.vin) - v(vrefs)
 meas tran pin_small when vinp=$trip rise=1
 meas tran edge_small when outn=0.5 rise=1
 let tpd_small_us = 1e6*(edge_small - pin_small)
-print tpd_small_us
+if $inside = 1
+  print tpd_small_us
+else
+  echo the test-mode trip lies more than 40 mV from VREF: no figure
+end
 
 echo tpd_ns = $worst
 .endc

@@ -20,7 +20,10 @@ btemp tk 0 v=temper
 rtemp tk 0 1meg
 
 * The LSB is the mean step from code 8 to code 24, which sit symmetric about
-* mid-scale on the pair's law. Test mode has one solution, so dc sweeps serve.
+* mid-scale on the pair's law. Test mode has one solution, so ops serve: each
+* trip point comes from a window 30 mV either side of VREF halved 15 times,
+* to 1.8 uV. A trip point outside the window leaves one end unmoved and
+* prints no figure.
 .control
 save v(out) v(vdd) v(vrefs) v(tk)
 op
@@ -35,6 +38,7 @@ set threshold = $&half
 
 * LSB AT 27 C, THEN AT THE ROW'S TEMPERATURE
 set pass = 27
+set inside = 1
 foreach temperature 27 $corner_temp
   option temp=$temperature
   foreach code 8 24
@@ -44,12 +48,25 @@ foreach temperature 27 $corner_temp
     end
     let low = $reference - 0.03
     let high = $reference + 0.03
-    dc vin $&low $&high 0.001
-    meas dc coarse when v(out)=$threshold rise=1
-    let low = coarse - 0.0006
-    let high = coarse + 0.0006
-    dc vin $&low $&high 0.00002
-    meas dc trip when v(out)=$threshold rise=1
+    set low = $&low
+    set high = $&high
+    set window_low = $low
+    set window_high = $high
+    repeat 15
+      let middle = ($low + $high) / 2
+      set middle = $&middle
+      alter vin dc = $middle
+      op
+      if v(out) > $threshold
+        set high = $middle
+      else
+        set low = $middle
+      end
+    end
+    if ($low = $window_low) | ($high = $window_high)
+      set inside = 0
+    end
+    let trip = ($low + $high) / 2
     set trip{$code} = $&trip
   end
   let lsb = ($trip24 - $trip8) / 16
@@ -60,6 +77,10 @@ end
 let lsb_27_mv = 1000 * $lsb_27
 let lsb_row_mv = 1000 * $lsb_row
 let lsb_drift_pct = 100 * (lsb_row_mv / lsb_27_mv - 1)
-print lsb_27_mv lsb_row_mv lsb_drift_pct
+if $inside = 1
+  print lsb_27_mv lsb_row_mv lsb_drift_pct
+else
+  echo a trip point lies more than 30 mV from VREF: no figure
+end
 .endc
 .end

@@ -18,27 +18,35 @@ vtm ctm 0 {vdd}
 
 xfix vdd 0 vins vrefs c4 c3 c2 c1 c0 ctm out hostrim_fixture
 
-* Test mode holds the hysteresis source off, so the transfer has one branch
-* and a dc sweep is valid point by point. The rising trip of the low branch
-* in normal mode is the same point. A 1 mV sweep brackets the trip and a
-* 0.02 mV sweep over that bracket sets it.
+* Test mode holds the hysteresis source off, so OUT has one solution at each
+* VIN and the rising trip of the low branch in normal mode is the same
+* point. An op costs what one point of a dc sweep does, so the trip is found
+* by halving the window from 40 mV below to 40 mV above VREF 15 times, to
+* 2.4 uV. A trip point outside the window leaves one end unmoved and prints
+* no figure.
 .control
 save v(out) v(vdd)
-
-* COARSE
-dc vin -40m 40m 1m
-let outn = v(out)/v(vdd)
-meas dc trip_coarse_v when outn=0.5 rise=1
-let low = trip_coarse_v - 1m
-let high = trip_coarse_v + 1m
-set low = $&low
-set high = $&high
-
-* FINE
-dc vin $low $high 0.02m
-let outn = v(out)/v(vdd)
-meas dc trip_v when outn=0.5 rise=1
-let vos_mv = 1e3*trip_v
-print vos_mv
+op
+let half = v(vdd) / 2
+set threshold = $&half
+set low = -40m
+set high = 40m
+repeat 15
+  let middle = ($low + $high) / 2
+  set middle = $&middle
+  alter vin dc = $middle
+  op
+  if v(out) > $threshold
+    set high = $middle
+  else
+    set low = $middle
+  end
+end
+if ($low = -40m) | ($high = 40m)
+  echo the trip point lies more than 40 mV from VREF: no figure
+else
+  let vos_mv = 500 * ($low + $high)
+  print vos_mv
+end
 .endc
 .end

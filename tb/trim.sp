@@ -76,26 +76,48 @@ alter vc1 dc = $&bit1
 alter vc0 dc = $&bit0
 
 * RISING TRIP POINT AT THE ROW'S CONDITIONS
-* A dc sweep solves every point afresh under the kit's HSPICE compatibility,
-* so inside the hysteresis band it may land on the high branch. Test mode has
-* one solution, so a dc sweep there places the window, and the trip point in
-* normal mode comes from a transient staircase that starts 40 mV below VREF,
-* keeps the low branch, and climbs in 0.02 mV levels of 8 us each.
+* An op, like each point of a dc sweep, is solved afresh under the kit's
+* HSPICE compatibility, so inside the hysteresis band it may land on the
+* high branch. Test mode has one solution, so ops there place the window:
+* 70 mV around the wanted point, halved 15 times to 2 uV. A trip point
+* outside those 70 mV leaves one end unmoved and prints no figure. The trip
+* point in normal mode comes from a transient staircase that starts 40 mV
+* below VREF, keeps the low branch, and climbs in 16 levels of 0.02 mV and
+* 8 us each from 0.16 mV below the test-mode point. OUT that is already high
+* at the start, or never rises, prints no figure.
 option temp=$corner_temp
 alter vdd dc = $row_supply
 let half = $row_supply / 2
 set threshold = $&half
 let low = $wanted - 0.04
 let high = $wanted + 0.03
-dc vin $&low $&high 0.0005
-meas dc located when v(out)=$threshold rise=1
+set low = $&low
+set high = $&high
+set window_low = $low
+set window_high = $high
+repeat 15
+  let middle = ($low + $high) / 2
+  set middle = $&middle
+  alter vin dc = $middle
+  op
+  if v(out) > $threshold
+    set high = $middle
+  else
+    set low = $middle
+  end
+end
+set inside = 1
+if ($low = $window_low) | ($high = $window_high)
+  set inside = 0
+end
+let located = ($low + $high) / 2
 set located = $&located
 
 alter vtm dc = 0
-set levels = 30
+set levels = 16
 set pitch = 0.02m
 set dwell = 8u
-let first = $located - 0.3m
+let first = $located - 0.16m
 set first = $&first
 let pw = vector(4 * $levels + 4)
 let pw[1] = $wanted - 0.04
@@ -118,7 +140,7 @@ let start_level = outn[0]
 meas tran flip when outn=0.5 rise=1
 let flipped = floor((flip - 5u) / $dwell)
 if start_level < 0.5
-  if flipped > 0
+  if (flipped > 0) & ($inside = 1)
     let trip_error_mv = 1000 * ($first + (flipped - 0.5) * $pitch - $wanted)
     print trip_error_mv
   end

@@ -15,9 +15,9 @@ vc0 c0 0 0
 vtm ctm 0 {vdd}
 xfix vdd 0 vins vrefs c4 c3 c2 c1 c0 ctm out hostrim_fixture
 
-* Test mode keeps the hysteresis off, so one sweep direction serves and a
-* fine sweep may start anywhere. Each code's coarse window is placed one
-* nominal LSB above the last trip point.
+* Test mode keeps the hysteresis off, so OUT has one solution at each VIN
+* and a search by halving may start anywhere. Each code's window is placed
+* one nominal LSB above the last trip point.
 .control
 save v(out) v(vdd) v(vrefs)
 op
@@ -29,6 +29,11 @@ let half = $supply / 2
 set threshold = $&half
 let start = $reference - 0.04
 set predicted = $&start
+let wide_low = $reference - 0.05
+let wide_high = $reference + 0.05
+set wide_low = $&wide_low
+set wide_high = $&wide_high
+set outside = 0
 set previous = 0
 set step_max = 0
 set step_min = 1
@@ -45,22 +50,66 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter vc1 dc = $&bit1
   alter vc0 dc = $&bit0
 
-  * COARSE WINDOW
+  * WINDOW, HALVED
+  * An op under the kit's HSPICE compatibility costs what one point of a dc
+  * sweep does, so halving the window, 8 mV down to 2 uV, takes a quarter of
+  * the points that a coarse and a fine sweep took. A trip point outside
+  * the window leaves one end of it unmoved; the code is then searched over
+  * the whole 100 mV, and a trip point outside that prints no figure.
   if $code = 0
-    let low = $reference - 0.04
-    let high = $reference + 0.01
+    set low = $wide_low
+    set high = $wide_high
   else
     let low = $predicted - 0.003
     let high = $predicted + 0.005
+    set low = $&low
+    set high = $&high
   end
-  dc vin $&low $&high 0.0005
-  meas dc coarse when v(out)=$threshold rise=1
-
-  * FINE WINDOW
-  let low = coarse - 0.0003
-  let high = coarse + 0.0003
-  dc vin $&low $&high 0.00002
-  meas dc trip when v(out)=$threshold rise=1
+  set window_low = $low
+  set window_high = $high
+  repeat 12
+    let middle = ($low + $high) / 2
+    set middle = $&middle
+    alter vin dc = $middle
+    op
+    if v(out) > $threshold
+      set high = $middle
+    else
+      set low = $middle
+    end
+  end
+  if $code = 0
+    repeat 4
+      let middle = ($low + $high) / 2
+      set middle = $&middle
+      alter vin dc = $middle
+      op
+      if v(out) > $threshold
+        set high = $middle
+      else
+        set low = $middle
+      end
+    end
+  end
+  if ($low = $window_low) | ($high = $window_high)
+    set low = $wide_low
+    set high = $wide_high
+    repeat 16
+      let middle = ($low + $high) / 2
+      set middle = $&middle
+      alter vin dc = $middle
+      op
+      if v(out) > $threshold
+        set high = $middle
+      else
+        set low = $middle
+      end
+    end
+  end
+  if ($low = $wide_low) | ($high = $wide_high)
+    set outside = 1
+  end
+  let trip = ($low + $high) / 2
   set trip{$code} = $&trip
 
   if $code > 0
@@ -88,6 +137,10 @@ let step_min_mv = 1000 * $step_min
 let trip0_v = $trip0
 let trip16_v = $trip16
 let trip31_v = $trip31
-print range_mv step_max_mv step_min_mv trip0_v trip16_v trip31_v
+if $outside = 0
+  print range_mv step_max_mv step_min_mv trip0_v trip16_v trip31_v
+else
+  echo a trip point lies more than 50 mV from VREF: no figure
+end
 .endc
 .end

@@ -16,8 +16,11 @@ vc0 c0 0 0
 vtm ctm 0 {vdd}
 xfix vdd 0 vins vrefs c4 c3 c2 c1 c0 ctm out hostrim_fixture
 
-* Test mode has one solution, so dc sweeps serve. Each code's window sits one
-* nominal LSB above the last trip point.
+* Test mode has one solution, so ops serve, each solved afresh as a point of
+* a dc sweep is. Each code's window, 8 mV from 3 mV below a point one
+* nominal LSB above the last trip point, is halved 12 times to 2 uV; code
+* 0's, and any code's whose trip point lies outside its window, is 100 mV
+* around VREF, halved 16 times. The search is tb/trimdac.sp's.
 .control
 save v(out) v(vdd) v(vrefs)
 op
@@ -28,6 +31,10 @@ set reference = $&reference
 let half = $supply / 2
 set threshold = $&half
 set predicted = $reference
+let wide_low = $reference - 0.05
+let wide_high = $reference + 0.05
+set wide_low = $&wide_low
+set wide_high = $&wide_high
 
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let bit4 = $supply * floor($code / 16)
@@ -41,18 +48,60 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter vc1 dc = $&bit1
   alter vc0 dc = $&bit0
   if $code = 0
-    let low = $reference - 0.04
-    let high = $reference + 0.01
+    set low = $wide_low
+    set high = $wide_high
   else
     let low = $predicted - 0.003
     let high = $predicted + 0.005
+    set low = $&low
+    set high = $&high
   end
-  dc vin $&low $&high 0.0005
-  meas dc coarse when v(out)=$threshold rise=1
-  let low = coarse - 0.0003
-  let high = coarse + 0.0003
-  dc vin $&low $&high 0.00002
-  meas dc trip when v(out)=$threshold rise=1
+  set window_low = $low
+  set window_high = $high
+  repeat 12
+    let middle = ($low + $high) / 2
+    set middle = $&middle
+    alter vin dc = $middle
+    op
+    if v(out) > $threshold
+      set high = $middle
+    else
+      set low = $middle
+    end
+  end
+  if $code = 0
+    repeat 4
+      let middle = ($low + $high) / 2
+      set middle = $&middle
+      alter vin dc = $middle
+      op
+      if v(out) > $threshold
+        set high = $middle
+      else
+        set low = $middle
+      end
+    end
+  end
+  if ($low = $window_low) | ($high = $window_high)
+    set low = $wide_low
+    set high = $wide_high
+    repeat 16
+      let middle = ($low + $high) / 2
+      set middle = $&middle
+      alter vin dc = $middle
+      op
+      if v(out) > $threshold
+        set high = $middle
+      else
+        set low = $middle
+      end
+    end
+  end
+  if ($low = $wide_low) | ($high = $wide_high)
+    echo "a trip point lies more than 50 mV from VREF"
+    quit 1
+  end
+  let trip = ($low + $high) / 2
   echo "trip$code = $&trip"
   let next = trip + 0.00105
   set predicted = $&next
