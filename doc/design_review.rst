@@ -27,7 +27,8 @@ project that covers it.
        125 C reads over 20 mV and the trip error budget is exceeded.
      - blocking
      - Trip points come from settled levels of a transient staircase (2, 0.2 and 0.02 mV)
-       in normal mode and from dc sweeps in test mode, never from a fast ramp.
+       in normal mode and from operating points in test mode (dc sweeps until the fourth
+       release's third part, then a window halved to a few µV), never from a fast ramp.
      - Benches trim, trimdac, hyst, psr and offset. runs/hyst_methods: at ff_hot and
        125 C the staircase and a held dc sweep agree within 0.011 mV on hysteresis and
        both trip points at codes 0, 16 and 31, and the trimmed trip point by staircase and

@@ -52,7 +52,11 @@ Inside the hysteresis band a normal-mode sweep landed on either branch from poin
 and the first trim bench read the falling trip point as the rising one (-10 to -15 mV of
 error). A nodeset on CO did not hold it. Normal-mode trip points now come from settled levels
 of a transient staircase, which keeps its branch. Test mode has one solution, so dc sweeps
-serve there.
+served there at first. Each of their points costs as much as an operating point from zero (39
+Newton iterations at tt, against 6 a point without the compatibility mode), so the trim, trimdac,
+offset, lsb, delay and monitor benches and the sar bench's trip points now halve a window of
+operating points down to a few µV instead; the same window by sweep took three to seven times
+the points, and CI ran past its time.
 
 ## Controller unusable after one analysis in d_cosim
 The Icarus library behind d_cosim runs once per ngspice process. A second analysis or a
