@@ -20,13 +20,14 @@ divider. VEB and the PTAT parts cancel their slopes, so the LSB stays within 2 %
 value from -40 to 125 C and a large trim correction does not drift. The hysteresis branch
 mixes a VGS/R current with the PTAT core current, both from res_high_po, so the hysteresis
 stays flat over temperature. A gate capacitor on the VGS/R loop's high-impedance node makes
-it the loop's dominant pole. A supply monitor in the reference, two NMOS VGS against the
-supply, raises UVLO while the supply is too low for the comparator to decide (below about
-1.36 V at tt). The output buffer holds OUT low while UVLO is high and until two DAC units,
+it the loop's dominant pole. A supply monitor in the reference, a low-threshold PMOS pair
+that compares the beta multiplier's own gate line with its resistor's top, raises UVLO until
+the multiplier's diode branch has headroom (below about 1.41 V at tt, 1.35 to 1.45 V over the
+corners and -40 to 125 C). The output buffer holds OUT low while UVLO is high and until two DAC units,
 instances of the DAC's own unit, outrun a copy of IBN, and then about 8 µs more, so OUT
 follows VIN only once the trim is in force, after power-up and after every supply dip. The
-reference draws about 6.1 µA and one channel with its bias taps about 15.4 µA, so a second
-channel on the same reference fits the specification's supply current.
+reference draws about 5.2 µA and one channel with its bias taps about 15.4 µA at tt, so a
+second channel on the same reference fits the specification's supply current.
 The comparator was sized by a genetic search over its widths, lengths and bias current
 (runs/sizing/record.md).
 
@@ -111,7 +112,8 @@ corners (tt; ss, 1.62 V, -40 C; ff, 1.98 V, 125 C) and each row's own conditions
 | Trip-point error after trim, 20 samples and against VREF ± 15 mV (stretch) | ±1 mV | -0.56 to 0.60 mV | -0.58 to 0.60 mV | | met |
 | Delay (stretch) | ≤ 150 ns | 188 ns | 193 ns | 141 ns | missed |
 
-The monitor's σ comes from dc sweeps in 2.5 mV steps, so it is coarse. The trip-point
+The monitor's threshold comes from operating points down the supply in 20 mV steps, halved
+to 0.16 mV. The trip-point
 resolution of the supply-shift bench is 0.02 mV. The flow and the logic bench have no analog
 corner. The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the electrical table with
 the run behind each figure and the curves of trip point against code, hysteresis against

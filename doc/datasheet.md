@@ -91,7 +91,7 @@ of the fourth release's second part. The From column names the netlist behind ea
 | OUT high on a fast power-up | one channel, code 31, 1 µs ramp, VIN 2 mV below the rising trip point | 0 µs | 0 | 0 | all three | extracted core, runs/signoff/hostrim |
 | OUT high over supply dips | dips of 50 µs to 0, 0.6, 1.0 and 1.2 V with 1 µs edges, VIN 2 mV below the rising trip point, codes 0, 16 and 31 | 0 µs | 0 | 0 | all three | extracted core, runs/signoff/hostrim |
 | Dips after which OUT is not high again | VIN 2 mV above the rising trip point, from 40 µs after the supply returns | 0 | 0 | 0 | all three | extracted core, runs/signoff/hostrim |
-| Supply monitor release | dc sweep of the supply, -40, 27 and 125 C | ≤ 1.55 V | 1.41 V at 27 C | 1.45 V; lowest 1.35 V | ss, -40 C; ss, 125 C | reference as schematic, runs/signoff/hostrim |
+| Supply monitor release | operating points down the supply, -40, 27 and 125 C | ≤ 1.55 V | 1.41 V at 27 C | 1.45 V; lowest 1.35 V | ss, -40 C; ss, 125 C | reference as schematic, runs/signoff/hostrim |
 | Supply monitor release over mismatch | 20 samples at ss, -40 C, and at ff, 125 C | ≤ 1.55 V and ≥ 1.12 V | | 1.48 V (σ 10.8 mV) and 1.35 V (σ 11.0 mV) | ss, -40 C; ff, 125 C | reference as schematic, runs/signoff/hostrim |
 | Phase margin of the VGS/R loop | loop broken at the follower's gate, double injection | ≥ 45° | 56.8° | 54.6° | ff, 125 C | reference as schematic, runs/signoff/hostrim |
 | Channel from power-up, wrong decisions | VIN across both trip points | 0 | 0 | 0 | all three | extracted core, runs/signoff/hostrim |
@@ -108,8 +108,9 @@ The trip-point error after trim holds for any offset that the trim removes from 
 +15 mV. Without mismatch it stays between -0.72 and +0.66 mV over that range at each corner
 from -40 to 125 C (runs/trim_curve, curve below).
 The stretch delay is missed at every corner and stands in signoff/pending. The supply
-current includes the reference and one channel. The monitor's σ comes from dc sweeps in
-2.5 mV steps, so it is coarse. The logic rows ran on rtl/hostrim_model_tt.svh as written at commit 3ee1292.
+current includes the reference and one channel. The monitor's threshold comes from operating
+points down the supply in 20 mV steps, halved to 0.16 mV (dc sweeps in 2.5 mV steps before
+commit 8934ece). The logic rows ran on rtl/hostrim_model_tt.svh as written at commit 3ee1292.
 
 The core of comparator and trim DAC covers 8559.4 µm² (signoff/hostrim_core.toml).
 
