@@ -73,7 +73,7 @@ bottom.
 ## Results
 
 Every figure below comes from CI's sign-off run of signoff/hostrim.toml on a clean clone of
-commit 651bf84 (runs/signoff/hostrim), made with the extracted core in every bench and the
+commit d61d9e7 (runs/signoff/hostrim), made with the extracted core in every bench and the
 reference, hysteresis source and buffer as schematics. The schematic column repeats the
 third release's run with the core's schematic in place of its layout
 (runs/signoff/schematic_core) and has no figure for the later rows. The model row compares
@@ -83,10 +83,10 @@ corners (tt; ss, 1.62 V, -40 C; ff, 1.98 V, 125 C) and each row's own conditions
 | Row | Limit | At tt | Worst, extracted core | Worst, schematic core (third release) | Status |
 |---|---|---|---|---|---|
 | Trip-point error after trim, 20 samples, -40 and 125 C, 1.62 and 1.98 V | ±4 mV | -0.56 to 0.60 mV | -0.58 to 0.60 mV | -1.12 to 0.74 mV | met |
-| Trip-point error after trim against VREF ± 15 mV, -40 and 125 C, 1.62 and 1.98 V, the project's own row | ±4 mV | -0.36 to 0.46 mV | -0.44 to 0.48 mV | | met |
-| LSB drift from its 27 C value at -40 and 125 C, the project's own row | ±2 % | -0.47 to 1.07 % | -0.83 to 1.07 % | | met |
-| Trim range at 27 C, smaller side | ≥ 15 mV | 15.69 mV | 15.59 mV (ff, 1.62 V) | 15.39 mV | met |
-| Largest trim step at 27 C | ≤ 1.2 mV | 1.09 mV | 1.09 mV (tt, 1.98 V) | 1.07 mV | met |
+| Trip-point error after trim against VREF ± 15 mV, -40 and 125 C, 1.62 and 1.98 V, the project's own row | ±4 mV | -0.35 to 0.45 mV | -0.44 to 0.48 mV | | met |
+| LSB drift from its 27 C value at -40 and 125 C, the project's own row | ±2 % | -0.47 to 1.01 % | -0.83 to 1.01 % | | met |
+| Trim range at 27 C, smaller side | ≥ 15 mV | 15.70 mV | 15.59 mV (ff, 1.62 V) | 15.39 mV | met |
+| Largest trim step at 27 C | ≤ 1.2 mV | 1.08 mV | 1.10 mV (ss, 1.98 V) | 1.07 mV | met |
 | Delay at 10 mV overdrive | ≤ 300 ns | 188 ns | 193 ns (ss, -40 C) | 141 ns | met |
 | Hysteresis, codes 0, 16 and 31 | 10 to 20 mV | 14.0 to 14.7 mV | 13.4 to 15.6 mV | 13.4 to 15.6 mV | met |
 | Trip-point shift from 1.62 to 1.98 V | ≤ 2 mV | 0.00 mV | 0.02 mV | 0.02 mV | met |
@@ -108,7 +108,7 @@ corners (tt; ss, 1.62 V, -40 C; ff, 1.98 V, 125 C) and each row's own conditions
 | Model trip point against the transistors, codes 0, 4, ..., 28 and 31 | ≤ 0.5 mV | 0.010 mV | 0.012 mV (ss) | | met |
 | Controller through the OpenROAD flow: violations, worst setup and hold slack (slow and fast, 5 % derate) | 0, ≥ 0 ns, ≥ 0 ns | 0, 9.28 ns, 0.14 ns | | | met |
 | Controller bench around the model, and reset test | 0 failures, 0 unknown outputs | 0, 0 | | | met |
-| Untrimmed offset sigma (stretch), 20 samples | ≤ 4 mV | 1.01 mV | | 0.88 mV | met |
+| Untrimmed offset sigma (stretch), 20 samples | ≤ 4 mV | 0.84 mV | | 0.88 mV | met |
 | Trip-point error after trim, 20 samples and against VREF ± 15 mV (stretch) | ±1 mV | -0.56 to 0.60 mV | -0.58 to 0.60 mV | | met |
 | Delay (stretch) | ≤ 150 ns | 188 ns | 193 ns | 141 ns | missed |
 
@@ -126,11 +126,11 @@ samples at -40 C, with the passives against the transistors, both in CI.
 
 | Configuration | Row | Limit | Worst | Where |
 |---|---|---|---|---|
-| hostrim_core | Largest trim step | ≤ 1.2 mV | 1.09 mV | tt, 1.98 V |
-| hostrim_crossings | Trim range, smaller side | ≥ 15 mV | 15.21 mV | ff, res and cap high, 1.62 V |
-| hostrim_crossings | Largest trim step | ≤ 1.2 mV | 1.13 mV | ss, res and cap low, 1.98 V |
-| hostrim_crossings | LSB drift from 27 C, -40 and 125 C | ±2 % | 1.82 % | ff, res and cap high, -40 C |
-| hostrim_crossings | Monitor release over 20 samples, -40 C | ≤ 1.55 V | 1.529 V (σ 11.4 mV) | ss, res and cap low |
+| hostrim_core | Largest trim step | ≤ 1.2 mV | 1.10 mV | ss, 1.98 V |
+| hostrim_crossings | Trim range, smaller side | ≥ 15 mV | 15.22 mV | ff, res and cap high, 1.62 V |
+| hostrim_crossings | Largest trim step | ≤ 1.2 mV | 1.14 mV | ss, res and cap low, 1.98 V |
+| hostrim_crossings | LSB drift from 27 C, -40 and 125 C | ±2 % | 1.69 % | ff, res and cap high, -40 C |
+| hostrim_crossings | Monitor release over 20 samples, -40 C | ≤ 1.55 V | 1.528 V (σ 11.4 mV) | ss, res and cap low |
 
 These come from the same CI run (runs/signoff/hostrim_core, runs/signoff/hostrim_crossings).
 The crossings of the specification's ranges, the 200-sample mismatch runs and the
@@ -155,13 +155,13 @@ Other targets, outside CI:
 |---|---|
 | `make layout` | Writes build/layout/hostrim_core.gds. |
 | `make core-png` | Redraws doc/hostrim_core.png from the GDS. |
-| `make crossings` | Each block's shortest bench at the crossings of the ranges, into runs/crossings/ (about 75 minutes on five workers). |
+| `make crossings` | Each block's shortest bench at the crossings of the ranges, into runs/crossings/ (7018 s on five workers with CI running beside it). |
 | `make mismatch` | 200 samples of the untrimmed offset and of the trim steps at tt, into runs/mismatch/. |
 | `make hyst-methods` | Hysteresis and the trimmed trip point at ff_hot and 125 C by two methods, into runs/hyst_methods/. |
 | `make delay-search` | The delay bench at ss_cold against the sizing search's delay, into runs/delay_search/. |
 | `make linearity` | The model's 32 trip points with DNL and INL at each corner, beside the transistors' at nine codes, into runs/model/. |
 | `make loop-kick` | Kicks the VGS/R loop at tt under the trapezoidal rule at 20 ps steps, with and without its compensation, into runs/loop_kick/. |
-| `make curve-data` | Hysteresis at five temperatures and delay at six overdrives, codes 0, 16 and 31, into runs/curves/ (about 3 minutes on two workers). |
+| `make curve-data` | Hysteresis at five temperatures and delay at six overdrives, codes 0, 16 and 31, into runs/curves/ (about 20 minutes on two workers). |
 | `make glitch` | OUT after one-code changes of TRIM at mid-scale and at both ends, at the three corners, into runs/glitch/ (about 15 minutes on two workers). |
 | `make curves` | Draws the datasheet's curves, doc/curve_*.png, from the committed records with doc/plot_curves.py, and the core's picture. |
 | `make size` | Reruns the genetic search with its fixed seed (about 8 minutes on seven workers), and rewrites runs/sizing/ and ip/hostrim_comp_sizes.spice. |

@@ -66,7 +66,7 @@ The analog figures are simulated with the drawn and extracted comparator and tri
 the reference, hysteresis source and output buffer as schematics, at the three locked
 corners: tt (1.8 V, 27 C); ss, 1.62 V, -40 C, res and cap high; ff, 1.98 V, 125 C, res and cap
 low. A row's own conditions set the temperature and supply where it names them. The source
-is CI's sign-off run of signoff/hostrim.toml on a clean clone of commit 651bf84
+is CI's sign-off run of signoff/hostrim.toml on a clean clone of commit d61d9e7
 (runs/signoff/hostrim), where the logic bench runs the controller around the model and the
 flow bench takes it through the stock OpenROAD flow. The 200-sample mismatch record
 (runs/mismatch) and the model's linearity record (runs/model) predate the rebuilt reference
@@ -75,10 +75,10 @@ of the fourth release's second part. The From column names the netlist behind ea
 | Parameter | Conditions | Limit | Typical | Worst | Worst at | From |
 |---|---|---|---|---|---|---|
 | Trip-point error after trim | 20 samples, -40 and 125 C, 1.62 and 1.98 V | ±4 mV | -0.56 to 0.60 mV | -0.58 to 0.60 mV | tt, 125 C, 1.62 V | extracted core, runs/signoff/hostrim |
-| Trip-point error after trim, offset at the range's ends | tester target VREF ± 15 mV, -40 and 125 C, 1.62 and 1.98 V | ±4 mV | -0.36 to 0.46 mV | -0.44 to 0.48 mV | ff, 125 C, 1.62 V | extracted core, runs/signoff/hostrim |
-| LSB drift from its 27 C value | -40 and 125 C | ±2 % | -0.47 to 1.07 % | -0.83 to 1.07 % | tt, -40 C | extracted core, runs/signoff/hostrim |
-| Trim range, smaller side | 27 C, 1.62 to 1.98 V | ≥ 15 mV | 15.69 mV | 15.59 mV | ff, 1.62 V | extracted core, runs/signoff/hostrim |
-| Largest trim step | 27 C, 1.62 to 1.98 V | ≤ 1.2 mV | 1.09 mV | 1.09 mV | tt, 1.98 V | extracted core, runs/signoff/hostrim |
+| Trip-point error after trim, offset at the range's ends | tester target VREF ± 15 mV, -40 and 125 C, 1.62 and 1.98 V | ±4 mV | -0.35 to 0.45 mV | -0.44 to 0.48 mV | ff, 125 C, 1.62 V | extracted core, runs/signoff/hostrim |
+| LSB drift from its 27 C value | -40 and 125 C | ±2 % | -0.47 to 1.01 % | -0.83 to 1.01 % | tt, -40 C | extracted core, runs/signoff/hostrim |
+| Trim range, smaller side | 27 C, 1.62 to 1.98 V | ≥ 15 mV | 15.70 mV | 15.59 mV | ff, 1.62 V | extracted core, runs/signoff/hostrim |
+| Largest trim step | 27 C, 1.62 to 1.98 V | ≤ 1.2 mV | 1.08 mV | 1.10 mV | ss, 1.98 V | extracted core, runs/signoff/hostrim |
 | Propagation delay, slower edge | 10 mV overdrive, logic-gate load, -40 and 125 C | ≤ 300 ns | 153 to 188 ns | 193 ns | ss, -40 C | extracted core, runs/signoff/hostrim |
 | Hysteresis | codes 0, 16 and 31, -40 and 125 C | 10 to 20 mV | 14.0 to 14.7 mV | 13.4 to 15.6 mV | ss, 125 C and ff, -40 C | extracted core, runs/signoff/hostrim |
 | Trip-point shift, 1.62 to 1.98 V | one trim code, -40 and 125 C | ≤ 2 mV | 0.00 mV | 0.02 mV | ss, 125 C | extracted core, runs/signoff/hostrim |
@@ -118,9 +118,8 @@ The core of comparator and trim DAC covers 8559.4 µm² (signoff/hostrim_core.to
 
 `make curves` draws these from committed records only, with doc/plot_curves.py; `make
 curve-data` records the hysteresis and delay data that the spec rows do not hold
-(runs/curves). The trip-point, hysteresis and delay curves were recorded before the
-reference was rebuilt in the fourth release's second part, with the LSB proportional to
-absolute temperature, and are not yet recorded again. Every curve is of the extracted core without mismatch, except the trimmed
+(runs/curves). The trip-point, hysteresis and delay curves were recorded again on the
+rebuilt reference at commits a069716 and d61d9e7. Every curve is of the extracted core without mismatch, except the trimmed
 error, which is of the release run's mismatch samples.
 
 ![Trip point against code](curve_trip_code.png)
@@ -128,12 +127,12 @@ error, which is of the release run's mismatch samples.
 Rising trip point against trim code at the three corners, each at its own supply and
 temperature: the model at all 32 codes and the
 transistors at codes 0, 4, ..., 28 and 31, none of which supplied a model parameter
-(runs/model, `make linearity`). The LSB is 1.08 mV at tt, 0.89 mV at ss, 1.36 mV at ff.
+(runs/model, `make linearity`). The LSB is 1.058 mV at tt, 1.071 mV at ss, 1.061 mV at ff.
 
 ![Hysteresis against temperature](curve_hysteresis.png)
 
 Hysteresis at tt and 1.8 V from -40 to 125 C at codes 0, 16 and 31 (runs/curves, `make
-curve-data`). It stays between 14.68 and 15.10 mV; code 0 sits about 0.2 mV above
+curve-data`). It stays between 13.96 and 14.96 mV; code 0 sits 0.1 to 0.3 mV above
 codes 16 and 31 at every temperature.
 
 ![Delay against overdrive](curve_delay.png)
@@ -141,10 +140,10 @@ codes 16 and 31 at every temperature.
 Delay of each edge against overdrive at the three corners, each at its own supply and
 temperature, for codes 0, 16 and 31, with the typical model's power law dashed (runs/curves;
 rtl/hostrim_model_tt.svh). In this record, at 10 mV the slowest edge is the falling one at code 0 at ss,
-183 ns, against the 300 ns limit; at 1 mV the same edge takes 856 ns. The model's law, fitted
+192 ns, against the 300 ns limit; at 1 mV the same edge takes 911 ns. The model's law, fitted
 at code 15 from 10 and 1 mV, follows code 16 at tt within 23 ns from 1 to 50 mV. It has no
 term for the code, and the falling edge below 5 mV depends on it: at tt and 1 mV it takes
-771 ns at code 0 and 346 ns at code 31, against the law's 509 ns.
+755 ns at code 0 and 351 ns at code 31, against the law's 499 ns.
 
 ![Trimmed trip error](curve_trim_error.png)
 
