@@ -364,8 +364,8 @@ def mismatch():
         "signoff's fixed seeds. The offset bench gives the untrimmed rising trip point at code 16",
         "(DR8). tb/records/trimdac_steps.sp gives the trip point of all 32 codes in test mode and",
         "prints the largest step, the step from code 15 to 16 and the mean LSB (DR9). It bisects",
-        "each trip point to 8 µV on operating points instead of sweeping as the trimdac bench does,",
-        "which takes a fifth of the operating points. The trimdac bench and the copy were also run once",
+        "each trip point to 8 µV on operating points, as the trimdac bench now does to 2 µV in its",
+        "own windows. The trimdac bench and the copy were also run once",
         "without mismatch, and their figures are compared below. The budgets are those of the",
         "architecture (section Budgets).",
         "",
@@ -383,7 +383,7 @@ def mismatch():
         "",
         table(["Figure (mV)", "trimdac bench", "trimdac_steps", "Difference"], nominal),
         "",
-        "Trip points are VIN − VREF. The bench keeps its trip points to 10 µV.",
+        "Trip points are VIN − VREF. The bench halves its windows to 2 µV.",
         "",
     ]
     if problems:
