@@ -2,6 +2,7 @@ import csv
 import hashlib
 import json
 import math
+import os
 import re
 import statistics
 import sys
@@ -111,7 +112,9 @@ def changed_netlists(folders):
             f"other netlists than those in {next(iter(states))}."]
 
 
-def provenance(target, build, workers="two workers"):
+def provenance(target, build, workers=None):
+    # A target run with more workers than the Makefile's two says so in RECORD_WORKERS.
+    workers = workers or os.environ.get("RECORD_WORKERS", "two workers")
     folders = sorted((path for path in build.iterdir() if (path / "netlists").is_dir()),
                      key=lambda path: (path / "netlists").stat().st_mtime)
     return [f"The record was made by `make {target}` on {commit_state(build)},",
