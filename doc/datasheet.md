@@ -69,8 +69,8 @@ low. A row's own conditions set the temperature and supply where it names them. 
 is CI's sign-off run of signoff/hostrim.toml on a clean clone of commit d61d9e7
 (runs/signoff/hostrim), where the logic bench runs the controller around the model and the
 flow bench takes it through the stock OpenROAD flow. The 200-sample mismatch record
-(runs/mismatch) and the model's linearity record (runs/model) predate the rebuilt reference
-of the fourth release's second part. The From column names the netlist behind each figure.
+(runs/mismatch) predates the rebuilt reference of the fourth release's second part; the
+model's linearity record (runs/model) was made again on it at commit a069716. The From column names the netlist behind each figure.
 
 | Parameter | Conditions | Limit | Typical | Worst | Worst at | From |
 |---|---|---|---|---|---|---|
