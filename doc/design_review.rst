@@ -294,6 +294,12 @@ project that covers it.
      - hold_gate aims at row powerup_release, one channel at code 31 on a 1 µs ramp for
        25 µs, which runs in under a minute a corner.
      - CI's printed time.
+   * - R16
+     - The supply-shift row ran code 16 alone, and the delay row named no input step,
+       timing point or supply.
+     - minor
+     - Both rows name their conditions, with a note on the end codes and larger steps.
+     - The psr and delay benches.
    * - P1
      - The core's configuration of kind analog, listing the other blocks with no layout,
        would fail its row on every run.

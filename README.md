@@ -87,9 +87,9 @@ corners (tt; ss, 1.62 V, -40 C; ff, 1.98 V, 125 C) and each row's own conditions
 | LSB drift from its 27 C value at -40 and 125 C, the project's own row | ±2 % | -0.47 to 1.01 % | -0.83 to 1.01 % | | met |
 | Trim range at 27 C, smaller side | ≥ 15 mV | 15.70 mV | 15.59 mV (ff, 1.62 V) | 15.39 mV | met |
 | Largest trim step at 27 C | ≤ 1.2 mV | 1.08 mV | 1.10 mV (ss, 1.98 V) | 1.07 mV | met |
-| Delay at 10 mV overdrive | ≤ 300 ns | 188 ns | 193 ns (ss, -40 C) | 141 ns | met |
+| Delay at 10 mV overdrive, VIN stepped from 30 mV beyond the other trip point, timed from VIN at the pin, each corner's own supply | ≤ 300 ns | 188 ns | 193 ns (ss, -40 C) | 141 ns | met |
 | Hysteresis, codes 0, 16 and 31 | 10 to 20 mV | 14.0 to 14.7 mV | 13.4 to 15.6 mV | 13.4 to 15.6 mV | met |
-| Trip-point shift from 1.62 to 1.98 V | ≤ 2 mV | 0.00 mV | 0.02 mV | 0.02 mV | met |
+| Trip-point shift from 1.62 to 1.98 V, code 16 (mid-scale) | ≤ 2 mV | 0.00 mV | 0.02 mV | 0.02 mV | met |
 | Supply current | ≤ 40 µA | 20.6 µA | | 23.4 µA | met |
 | Shared reference on its own supply, the project's own row | ≤ 7.0 µA | 5.21 µA | | | met |
 | One channel with its bias taps, on its own supply, the project's own row | ≤ 15.5 µA | 15.35 µA | | | met |
@@ -110,13 +110,14 @@ corners (tt; ss, 1.62 V, -40 C; ff, 1.98 V, 125 C) and each row's own conditions
 | Controller bench around the model, and reset test | 0 failures, 0 unknown outputs | 0, 0 | | | met |
 | Untrimmed offset sigma (stretch), 20 samples | ≤ 4 mV | 0.84 mV | | 0.88 mV | met |
 | Trip-point error after trim, 20 samples and against VREF ± 15 mV (stretch) | ±1 mV | -0.56 to 0.60 mV | -0.58 to 0.60 mV | | met |
-| Delay (stretch) | ≤ 150 ns | 188 ns | 193 ns | 141 ns | missed |
+| Delay (stretch), the same step and timing point | ≤ 150 ns | 188 ns | 193 ns | 141 ns | missed |
 
 The monitor's threshold comes from operating points down the supply in 20 mV steps, halved
-to 0.16 mV. The trip-point
-resolution of the supply-shift bench is 0.02 mV. The flow and the logic bench have no analog
-corner. The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the electrical table with
-the run behind each figure and the curves of trip point against code, hysteresis against
+to 0.16 mV. The trip-point resolution of the supply-shift bench is 0.02 mV. The flow and
+the logic bench have no analog corner. The datasheet, [doc/datasheet.md](doc/datasheet.md),
+holds the electrical table with the run behind each figure, notes under it on how the
+supply shift grows toward codes 0 and 31 and the delay with the input step and the supply,
+and the curves of trip point against code, hysteresis against
 temperature, delay against overdrive and the trimmed error over the samples.
 
 Two configurations of the project's own run beside the locked one. signoff/hostrim_core.toml

@@ -79,9 +79,9 @@ model's linearity record (runs/model) was made again on it at commit a069716. Th
 | LSB drift from its 27 C value | -40 and 125 C | ±2 % | -0.47 to 1.01 % | -0.83 to 1.01 % | tt, -40 C | extracted core, runs/signoff/hostrim |
 | Trim range, smaller side | 27 C, 1.62 to 1.98 V | ≥ 15 mV | 15.70 mV | 15.59 mV | ff, 1.62 V | extracted core, runs/signoff/hostrim |
 | Largest trim step | 27 C, 1.62 to 1.98 V | ≤ 1.2 mV | 1.08 mV | 1.10 mV | ss, 1.98 V | extracted core, runs/signoff/hostrim |
-| Propagation delay, slower edge | 10 mV overdrive, logic-gate load, -40 and 125 C | ≤ 300 ns | 153 to 188 ns | 193 ns | ss, -40 C | extracted core, runs/signoff/hostrim |
+| Propagation delay, slower edge | VIN stepped with a 10 ns edge from 30 mV beyond the other trip point to 10 mV past this one, timed from VIN at the pin crossing the trip point to OUT at VDD/2, logic-gate load, each corner's own supply, -40 and 125 C | ≤ 300 ns | 153 to 188 ns | 193 ns | ss, -40 C | extracted core, runs/signoff/hostrim |
 | Hysteresis | codes 0, 16 and 31, -40 and 125 C | 10 to 20 mV | 14.0 to 14.7 mV | 13.4 to 15.6 mV | ss, 125 C and ff, -40 C | extracted core, runs/signoff/hostrim |
-| Trip-point shift, 1.62 to 1.98 V | one trim code, -40 and 125 C | ≤ 2 mV | 0.00 mV | 0.02 mV | ss, 125 C | extracted core, runs/signoff/hostrim |
+| Trip-point shift, 1.62 to 1.98 V | code 16 (mid-scale), -40 and 125 C | ≤ 2 mV | 0.00 mV | 0.02 mV | ss, 125 C | extracted core, runs/signoff/hostrim |
 | Supply current | idle, larger of OUT high and low | ≤ 40 µA | 20.6 µA | | tt only | extracted core, runs/signoff/hostrim |
 | Reference current on its own supply | code 16, the channel's bias taps not counted | ≤ 7.0 µA | 5.21 µA | | tt only | reference as schematic, runs/signoff/hostrim |
 | One channel with its bias taps | code 16, the larger of OUT low and high | ≤ 15.5 µA | 15.35 µA | | tt only | extracted core, runs/signoff/hostrim |
@@ -97,7 +97,7 @@ model's linearity record (runs/model) was made again on it at commit a069716. Th
 | Channel from power-up, wrong decisions | VIN across both trip points | 0 | 0 | 0 | all three | extracted core, runs/signoff/hostrim |
 | Test-mode search error | controller in d_cosim, against the best code | ≤ 1 LSB | 0 | 0 | all three | extracted core, runs/signoff/hostrim |
 | Untrimmed offset sigma | mid-scale code, tt | ≤ 4 mV (stretch) | 1.01 mV over 20 samples; 1.12 mV over 200 (third release) | | tt only | extracted core, runs/signoff/hostrim and runs/mismatch |
-| Propagation delay, stretch | as the delay row | ≤ 150 ns (stretch) | 153 to 188 ns | 193 ns, missed | ss, -40 C | extracted core, runs/signoff/hostrim |
+| Propagation delay, stretch | VIN stepped with a 10 ns edge from 30 mV beyond the other trip point to 10 mV past this one, timed from VIN at the pin crossing the trip point to OUT at VDD/2, logic-gate load, each corner's own supply, -40 and 125 C | ≤ 150 ns (stretch) | 153 to 188 ns | 193 ns, missed | ss, -40 C | extracted core, runs/signoff/hostrim |
 | Model trip point against the transistors | codes 0, 4, ..., 28 and 31 | ≤ 0.5 mV | 0.010 mV | 0.012 mV | ss | model against extracted core, runs/signoff/hostrim |
 | Controller bench, failed checks | hostrim_tmc around the typical model, TCK 1 MHz | 0 | 0 | | one run | model, runs/signoff/hostrim |
 | Controller reset test, unknown outputs | power-up and TM falling at every cycle | 0 | 0 | | one run | RTL, runs/signoff/hostrim |
@@ -107,6 +107,13 @@ model's linearity record (runs/model) was made again on it at commit a069716. Th
 The trip-point error after trim holds for any offset that the trim removes from -15 to
 +15 mV. Without mismatch it stays between -0.72 and +0.66 mV over that range at each corner
 from -40 to 125 C (runs/trim_curve, curve below).
+The supply shift was run at code 16 alone. Toward codes 0 and 31 it is larger, because the
+LSB's change with the supply adds to it there, and those codes were not run.
+The delay was run with one input step and at each corner's own supply. A larger step, and at
+ss and -40 C a higher supply, make it longer. The source impedance adds its own delay before
+the pin, from the 100 kOhm of the test fixture with the pin's capacitance. At the crossings
+outside the locked corners the same bench reads up to 220 ns, at ff with res and cap high,
+-40 C and 1.62 V (runs/crossings).
 The stretch delay is missed at every corner and stands in signoff/pending. The supply
 current includes the reference and one channel. The monitor's threshold comes from operating
 points down the supply in 20 mV steps, halved to 0.16 mV (dc sweeps in 2.5 mV steps before
@@ -138,8 +145,9 @@ codes 16 and 31 at every temperature.
 ![Delay against overdrive](curve_delay.png)
 
 Delay of each edge against overdrive at the three corners, each at its own supply and
-temperature, for codes 0, 16 and 31, with the typical model's power law dashed (runs/curves;
-rtl/hostrim_model_tt.svh). In this record, at 10 mV the slowest edge is the falling one at code 0 at ss,
+temperature, for codes 0, 16 and 31, with VIN stepped from 30 mV beyond the other trip point
+and timed from VIN at the pin crossing the trip point to OUT at VDD/2. The typical model's
+power law is dashed (runs/curves; rtl/hostrim_model_tt.svh). In this record, at 10 mV the slowest edge is the falling one at code 0 at ss,
 192 ns, against the 300 ns limit; at 1 mV the same edge takes 911 ns. The model's law, fitted
 at code 15 from 10 and 1 mV, follows code 16 at tt within 23 ns from 1 to 50 mV. It has no
 term for the code, and the falling edge below 5 mV depends on it: at tt and 1 mV it takes
