@@ -298,8 +298,8 @@ project that covers it.
      - The supply-shift row ran code 16 alone, and the delay row named no input step,
        timing point or supply.
      - minor
-     - Both rows name their conditions, with a note on the end codes and larger steps.
-     - The psr and delay benches.
+     - Both rows name their conditions, with a note on the rest.
+     - Not covered, since no other code, step or supply is run.
    * - P1
      - The core's configuration of kind analog, listing the other blocks with no layout,
        would fail its row on every run.

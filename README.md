@@ -115,8 +115,8 @@ corners (tt; ss, 1.62 V, -40 C; ff, 1.98 V, 125 C) and each row's own conditions
 The monitor's threshold comes from operating points down the supply in 20 mV steps, halved
 to 0.16 mV. The trip-point resolution of the supply-shift bench is 0.02 mV. The flow and
 the logic bench have no analog corner. The datasheet, [doc/datasheet.md](doc/datasheet.md),
-holds the electrical table with the run behind each figure, notes under it on how the
-supply shift grows toward codes 0 and 31 and the delay with the input step and the supply,
+holds the electrical table with the run behind each figure, notes under it on the supply
+shift toward codes 0 and 31 and the delay at other input steps and supplies, neither run,
 and the curves of trip point against code, hysteresis against
 temperature, delay against overdrive and the trimmed error over the samples.
 

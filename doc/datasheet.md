@@ -107,11 +107,14 @@ model's linearity record (runs/model) was made again on it at commit a069716. Th
 The trip-point error after trim holds for any offset that the trim removes from -15 to
 +15 mV. Without mismatch it stays between -0.72 and +0.66 mV over that range at each corner
 from -40 to 125 C (runs/trim_curve, curve below).
-The supply shift was run at code 16 alone. Toward codes 0 and 31 it is larger, because the
-LSB's change with the supply adds to it there, and those codes were not run.
-The delay was run with one input step and at each corner's own supply. A larger step, and at
-ss and -40 C a higher supply, make it longer. The source impedance adds its own delay before
-the pin, from the 100 kOhm of the test fixture with the pin's capacitance. At the crossings
+The supply shift was run at code 16 alone, and codes 0 and 31 were not run on its bench.
+Toward those codes it is expected to be larger, because the LSB's change with the supply
+adds to it there. In the same run the distance from code 16 to the nearer end code grows by
+0.30 to 0.32 mV from 1.62 to 1.98 V at 27 C (trim range row, runs/signoff/hostrim).
+The delay was run with this one input step and at each corner's own supply, and no other
+step or supply was run on its bench. A larger step is expected to make it longer, as is a
+higher supply at ss and -40 C. The source impedance adds its own delay before the pin, from
+the 100 kOhm of the test fixture with the pin's capacitance. At the crossings
 outside the locked corners the same bench reads up to 220 ns, at ff with res and cap high,
 -40 C and 1.62 V (runs/crossings).
 The stretch delay is missed at every corner and stands in signoff/pending. The supply
